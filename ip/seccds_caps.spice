@@ -1,0 +1,74 @@
+* seccds capacitor array
+
+.subckt seccds_caps PIN_A REF_A PIN_B REF_B C2_A C2_B S N3 VSS
+
+* C1a, 16 units of 0.375 pF, metal3 on the driven pin side
+* 13.54 um squares give 0.375 pF with the kit's 0.15 um edge growth
+xc1a_1 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_2 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_3 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_4 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_5 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_6 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_7 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_8 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_9 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_10 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_11 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_12 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_13 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_14 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_15 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_16 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+
+* C1b, 16 units
+xc1b_1 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_2 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_3 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_4 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_5 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_6 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_7 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_8 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_9 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_10 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_11 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_12 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_13 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_14 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_15 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1b_16 REF_B PIN_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+
+* C2, 12 units, metal3 on C2_B, which is held at VREF in phi3
+xc2_1 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_2 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_3 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_4 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_5 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_6 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_7 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_8 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_9 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_10 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_11 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc2_12 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+
+* C3, 2 units, capm on the summing node
+xc3_1 S N3 sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3_2 S N3 sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+
+* metal3 plate loads
+* The kit's MIM model has no bottom-plate parasitic, so each metal3 plate carries
+* 12.37 aF/um2 x 187.5 um2 plus 40.99 aF/um x 54.8 um, 4.57 fF a unit, to substrate.
+cpar_pin_a PIN_A VSS 73.1f
+cpar_pin_b PIN_B VSS 73.1f
+cpar_c2_b C2_B VSS 54.8f
+cpar_n3 N3 VSS 9.14f
+
+* estimated wire loads of the capm plates
+cwire_ref_a REF_A VSS 4f
+cwire_ref_b REF_B VSS 4f
+cwire_c2_a C2_A VSS 4f
+cwire_s S VSS 3f
+
+.ends seccds_caps
