@@ -1,0 +1,42 @@
+# seccds build and checks
+
+SIGNOFF ?= signoff
+CONFIG := signoff/seccds.toml
+CORNER ?= tt
+
+.PHONY: all seq stimulus conversion test unit-tests signoff pending clean
+
+all: seq stimulus
+
+# sequencer image for d_cosim
+seq: build/seq/seccds_seq.vvp
+
+build/seq/seccds_seq.vvp: rtl/seccds_seq.sv rtl/seccds_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/seccds_seq_cosim.sv rtl/seccds_seq.sv
+
+# bench stimulus from the case lists
+stimulus: benches/conv_stimulus.inc benches/func_stimulus.inc
+
+benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
+	tclsh benches/stimulus.tcl $< > $@
+
+# one conversion of +100 mV at the chosen corner
+conversion: all
+	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
+
+# the project's own tests, then the sign-off
+test: unit-tests signoff pending
+
+unit-tests: all
+	tclsh tests/measure_test.tcl
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

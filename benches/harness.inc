@@ -1,0 +1,67 @@
+* whole-circuit harness: supplies, clock, sequencer, stimulator and ADC load
+
+* supply with a current sense on the monitor's own pin
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+csupply vdd 0 100n
+vsense vdd vdd_ip 0
+
+* reference through the bench's output resistance
+vreference reference 0 {vref}
+rreference reference vref 200
+creference vref 0 100p
+
+* 20 kHz clock with 50 ns edges
+vclock clock 0 pulse(0 {vdd} 0 50n 50n 24.95u 50u)
+
+* reset and enable
+vreset reset 0 pwl(0 0 30u 0 30.05u {vdd})
+venable enable 0 pwl(0 0 40u 0 40.05u {vdd})
+renable enable en 1k
+btrig trig 0 v = v(trig_unit) * {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* sequencer through d_cosim, window = 10
+aseq_in [clock reset enable trig low high low high low low low low] [clock_d reset_d enable_d trig_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d w7_d] bridge_in
+aseq [clock_d reset_d enable_d trig_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d w7_d] [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] sequencer
+aseq_out [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] [phi1a_o phi1a_bot_o phi1b_o phi1b_bot_o phi2_o phi3_o phi_az_o phi_c2_o stim valid busy] bridge_out
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seccds_seq.vvp"]
+
+* control wiring from the sequencer's output cells
+rphi1a phi1a_o phi1a 200
+rphi1a_bot phi1a_bot_o phi1a_bot 200
+rphi1b phi1b_o phi1b 200
+rphi1b_bot phi1b_bot_o phi1b_bot 200
+rphi2 phi2_o phi2 200
+rphi3 phi3_o phi3 200
+rphi_az phi_az_o phi_az 200
+rphi_c2 phi_c2_o phi_c2 200
+
+* bench stimulator
+* Time since STIM rose sets the two 200 us phases. The phase of the step's sign
+* carries the extra charge cblock x step on top of its 200 nC.
+.param charge=200n phase=200u edge=1u
+bstim_time 0 stim_time i = v(stim) > {vdd/2} ? 1 : -1e5 * v(stim_time)
+cstim_time stim_time 0 1
+bdrive 0 drive i = (v(stim) > {vdd/2}) * (
++ ({charge} + max({cblock} * v(step), 0)) / {phase}
++   * 0.5 * (tanh((v(stim_time) - 5e-6) / {edge}) - tanh((v(stim_time) - 205e-6) / {edge}))
++ - ({charge} + max(-{cblock} * v(step), 0)) / {phase}
++   * 0.5 * (tanh((v(stim_time) - 205e-6) / {edge}) - tanh((v(stim_time) - 405e-6) / {edge})))
+cblock drive electrode {cblock}
+rtissue electrode body {rtissue}
+rbleed drive body 1g
+
+* isolation switch, open while STIM is high
+siso drive vin 0 stim isolation
+.model isolation sw vt={-vdd/2} vh=0.05 ron=50 roff=1e13
+
+* ADC sampling capacitor behind its switch, tracking while VALID is high
+xadc vout vadc valid vdd 0 seccds_tg
+xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+
+* monitor
+xdut vdd_ip 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 seccds

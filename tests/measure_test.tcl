@@ -1,0 +1,155 @@
+#!/usr/bin/env tclsh
+# Tests of the conversion measurements
+
+set here [file dirname [info script]]
+set root [file dirname $here]
+source [file join $root benches cases.tcl]
+source [file join $root benches measure.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+        puts "pass  $name"
+    } else {
+        incr ::failed
+        puts "FAIL  $name"
+    }
+}
+
+proc fails {name script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr ::passed
+            puts "pass  $name"
+            return
+        }
+        puts "FAIL  $name: wrong error: $message"
+    } else {
+        puts "FAIL  $name: no error"
+    }
+    incr ::failed
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# Build a synthetic run with a known answer
+# Each conversion lasts 26 half clocks, as the sequencer makes it with a window of 0.
+# gain is the magnitude the output follows, sign +1 the correct inversion,
+# tail the output still moving over the last half clock of phi3 (V).
+proc synthetic {case_list args} {
+    array set option {gain 2.4 sign 1 tail 0.0 offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6}
+    array set option $args
+    set half $cases::half_clock
+    set vref 0.9
+    set rows {}
+    set period [expr {28 * 2 * $half}]
+    set step [expr {$half / 25.0}]
+    set stop [expr {[llength $case_list] * $period + 2 * $half}]
+    set output $vref
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $step}]} {
+        set k [expr {int($t / $period)}]
+        set local [expr {$t - $k * $period}]
+        set h [expr {$local / $half}]
+        if {$k < [llength $case_list]} {
+            lassign [lindex $case_list $k] level dv
+        } else {
+            lassign [lindex $case_list end] level dv
+            set h 99
+        }
+        set dv [expr {$dv * $option(step_scale)}]
+        set phi1a [expr {$h >= 1 && $h < 7 ? 1.8 : 0.0}]
+        set phi1a_bot [expr {$h >= 1 && $h < 5 ? 1.8 : 0.0}]
+        set phi1b_bot [expr {$h >= 11 && $h < 15 ? 1.8 : 0.0}]
+        set phi3 [expr {$h >= 20 && $h < 25 ? 1.8 : 0.0}]
+        set valid [expr {$h >= 22 && $h < 24 ? 1.8 : 0.0}]
+        set vin [expr {$h < 8 ? $level : $level + $dv}]
+        set target [expr {$vref - $option(sign) * $option(gain) * $dv + $option(offset)}]
+        if {$h >= 20 && $h < 99} {
+            # settle linearly over the last half clock of phi3 by the tail
+            set remaining [expr {$h >= 24 && $h < 25 ? (25 - $h) * $option(tail) : ($h < 24 ? $option(tail) : 0.0)}]
+            set output [expr {$target + $remaining}]
+        }
+        set vadc [expr {$h >= 22 && $h < 99 ? $target : $vref}]
+        set drive [expr {$h >= 8 && $h < 9 ? $option(drive_peak) : $vin}]
+        set charge [expr {$option(supply) * $t}]
+        lappend rows [list $t $phi1a $phi1a_bot $phi1b_bot $phi3 $valid $vin $vadc $vref $output $drive $charge]
+    }
+    set table {}
+    foreach name $measure::columns { dict set table $name {} }
+    foreach row $rows {
+        foreach name $measure::columns value $row { dict lappend table $name $value }
+    }
+    return $table
+}
+
+puts "measure tests"
+
+# known answers
+set pair [cases::read [file join $here cases pair_10mv.cases]]
+set table [synthetic $pair gain 2.424]
+set samples [measure::conversions $table 2 $cases::half_clock]
+check "pin step read from the pin" {[near [dict get [lindex $samples 0] dv] 0.010 1e-9]}
+check "gain of a known 2.424" {[near [lindex [measure::gains $pair $samples] 0] 2.424 1e-9]}
+check "error of a 1% gain excess is 0.1 mV at 10 mV" {[near [measure::error_mv [lindex $samples 0]] 0.1 1e-6]}
+check "reading in mV" {[near [measure::reading_mv [lindex $samples 0]] 10.1 1e-6]}
+check "supply current from the charge slope" {[near [measure::supply_ua $table [lindex $samples 0]] 17.0 1e-6]}
+check "settled output reads no settling" {[near [measure::settle_mv [lindex $samples 0]] 0.0 1e-9]}
+
+# factor of 2 and a swapped sign
+set doubled [measure::conversions [synthetic $pair gain 4.8] 2 $cases::half_clock]
+check "a doubled gain reads 4.8" {[near [lindex [measure::gains $pair $doubled] 0] 4.8 1e-9]}
+check "a doubled gain reads 10 mV of error at 10 mV" {[near [measure::error_mv [lindex $doubled 0]] 10.0 1e-6]}
+set swapped [measure::conversions [synthetic $pair sign -1] 2 $cases::half_clock]
+check "a non-inverting output reads 20 mV of error at 10 mV" {[near [measure::error_mv [lindex $swapped 0]] 20.0 1e-6]}
+
+# settling tail of 1.2 mV at the output, 98% of it in the measured half clock
+set tail [measure::conversions [synthetic $pair tail 1.2e-3] 2 $cases::half_clock]
+check "output tail of 1.2 mV reads 0.49 mV" {[near [measure::settle_mv [lindex $tail 0]] 0.49 0.01]}
+
+# the pair in either order
+set reversed [cases::read [file join $here cases pair_10mv_reversed.cases]]
+set reversed_samples [measure::conversions [synthetic $reversed gain 2.424] 2 $cases::half_clock]
+set forward_gain [lindex [measure::gains $pair $samples] 0]
+set reversed_gain [lindex [measure::gains $reversed $reversed_samples] 0]
+check "gain does not depend on the order of the pair" {[near $forward_gain $reversed_gain 1e-9]}
+check "one gain for one pair" {[llength [measure::gains $reversed $reversed_samples]] == 1}
+
+# edges in both directions, to within the 1 us sample step
+set rises [measure::edges $table phi1a rise]
+set falls [measure::edges $table phi1a fall]
+check "phi1a rises one half clock into each conversion" {[near [lindex $rises 0] [expr {1 * $cases::half_clock}] 1e-6]}
+check "phi1a falls six half clocks after it rose" {[near [expr {[lindex $falls 0] - [lindex $rises 0]}] [expr {6 * $cases::half_clock}] 1e-6]}
+
+# bench checks
+measure::check_stimulus $table $pair $samples
+incr passed
+puts "pass  a correct stimulus passes its own check"
+fails "a step 3% short fails" {
+    set short [synthetic $pair step_scale 0.97]
+    measure::check_stimulus $short $pair [measure::conversions $short 2 $cases::half_clock]
+} "pin stepped*"
+fails "a stimulator within 0.5 V of its rail fails" {
+    set high [synthetic $pair drive_peak -11.6]
+    measure::check_stimulus $high $pair [measure::conversions $high 2 $cases::half_clock]
+} "stimulator reached*"
+
+# missing and garbled input
+fails "a missing table fails" {measure::read_table [file join $here cases absent.dat]} "no waveform table*"
+fails "a non-number fails" {measure::read_table [file join $here cases garbled.dat]} "*non-number*"
+fails "a short line fails" {measure::read_table [file join $here cases short_line.dat]} "*fields*"
+fails "a garbled case list fails" {cases::read [file join $here cases garbled.cases]} "*not a level and a step*"
+fails "a case with no step fails" {cases::read [file join $here cases no_step.cases]} "*no step*"
+fails "a missing conversion fails" {measure::conversions $table 3 $cases::half_clock} "*edges where 3 conversions*"
+fails "a flat logic column fails" {
+    dict set flat_table time {0 1 2}
+    dict set flat_table valid {0 0 0}
+    measure::edges $flat_table valid fall
+} "*never swings*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
