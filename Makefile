@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/seccds.toml
 CORNER ?= tt
 
-.PHONY: all seq stimulus conversion test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth stimulus conversion test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -14,6 +14,20 @@ seq: build/seq/seccds_seq.vvp
 build/seq/seccds_seq.vvp: rtl/seccds_seq.sv rtl/seccds_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/seccds_seq_cosim.sv rtl/seccds_seq.sv
+
+# sequencer testbench against its reference model
+seq-test: build/seq/seccds_seq_tb.vvp
+	vvp -n $< | tee build/seq/seccds_seq_tb.log
+	@grep -qx 'failures = 0' build/seq/seccds_seq_tb.log
+
+build/seq/seccds_seq_tb.vvp: tests/seq/seccds_seq_tb.sv rtl/seccds_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ tests/seq/seccds_seq_tb.sv rtl/seccds_seq.sv
+
+# sequencer synthesis check
+synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/seccds_seq.log -p "read_slang rtl/seccds_seq.sv; synth -top seccds_seq; check -assert; stat"
 
 # bench stimulus from the case lists
 stimulus: benches/conv_stimulus.inc benches/func_stimulus.inc
@@ -28,7 +42,7 @@ conversion: all
 # the project's own tests, then the sign-off
 test: unit-tests signoff pending
 
-unit-tests: all
+unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
 
 signoff: all

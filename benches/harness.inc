@@ -22,9 +22,9 @@ btrig trig 0 v = v(trig_unit) * {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* sequencer through d_cosim, window = 10
-aseq_in [clock reset enable trig low high low high low low low low] [clock_d reset_d enable_d trig_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d w7_d] bridge_in
-aseq [clock_d reset_d enable_d trig_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d w7_d] [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] sequencer
+* sequencer through d_cosim, window = 10 written most significant bit first
+aseq_in [clock reset enable trig low low low low high low high low] [clock_d reset_d enable_d trig_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] bridge_in
+aseq [clock_d reset_d enable_d trig_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] sequencer
 aseq_out [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] [phi1a_o phi1a_bot_o phi1b_o phi1b_bot_o phi2_o phi3_o phi_az_o phi_c2_o stim valid busy] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n

@@ -76,6 +76,7 @@ module seccds_seq (
   logic        trig_seen, trig_clear_n;
   logic        trig_meta, trig_sync, trig_last;
   logic [2:0]  en_count;
+  logic        ready;
   logic        active, stopping;
   logic [8:0]  count;
   logic [7:0]  span;
@@ -95,7 +96,9 @@ module seccds_seq (
   // Capture trig edge
   // The flag is held clear while its synchronised copy is high, so a short
   // pulse between clock edges sets it once and a held trig sets it only once.
-  assign trig_clear_n = reset_n & ~trig_sync;
+  // It is also held clear until en has been high for 4 clocks, so an edge
+  // that came too early is dropped even if trig stays high.
+  assign trig_clear_n = reset_n & ~trig_sync & ready;
 
   always_ff @(posedge trig or negedge trig_clear_n)
     if (!trig_clear_n) trig_seen <= 1'b0;
@@ -112,7 +115,11 @@ module seccds_seq (
     else if (!en) en_count <= '0;
     else if (en_count != EN_READY) en_count <= en_count + 3'd1;
 
-  assign start = trig_sync && !trig_last && en && en_count == EN_READY && !active;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) ready <= 1'b0;
+    else ready <= en && en_count >= EN_READY - 3'd1;
+
+  assign start = trig_sync && !trig_last && en && ready && !active;
 
   // Step the conversion
   assign stim_next = count + 9'd1 >= 9'd4 && count + 9'd1 <= 9'd3 + {1'b0, span};

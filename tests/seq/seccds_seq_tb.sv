@@ -22,8 +22,21 @@ module seccds_seq_tb;
   localparam logic [10:0] IDLE = (11'd1 << PHI_AZ) | (11'd1 << PHI_C2);
   localparam logic [10:0] RELEASE_KEEP = IDLE | (11'd1 << PHI1A) | (11'd1 << PHI1B);
 
-  localparam string NAMES[11] = '{"phi1a", "phi1a_bot", "phi1b", "phi1b_bot", "phi2", "phi3",
-                                  "phi_az", "phi_c2", "stim", "valid", "busy"};
+  function automatic string control_name(input int index);
+    case (index)
+      PHI1A: return "phi1a";
+      PHI1A_BOT: return "phi1a_bot";
+      PHI1B: return "phi1b";
+      PHI1B_BOT: return "phi1b_bot";
+      PHI2: return "phi2";
+      PHI3: return "phi3";
+      PHI_AZ: return "phi_az";
+      PHI_C2: return "phi_c2";
+      STIM: return "stim";
+      VALID: return "valid";
+      default: return "busy";
+    endcase
+  endfunction
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -96,7 +109,8 @@ module seccds_seq_tb;
   // Reference model
   // A trig edge reaches the model at the third rising clock edge after it,
   // and edges up to the fourth are merged with it, as in the two-flop
-  // synchroniser of the design.
+  // synchroniser of the design. An edge before en has been high for four
+  // rising clock edges is dropped.
   logic [10:0] expected = IDLE;
   bit  model_running = 0;
   bit  model_draining = 0;
@@ -108,7 +122,7 @@ module seccds_seq_tb;
   int  model_starts = 0;
 
   always @(posedge trig)
-    if (rst_n && !trig_pending) begin
+    if (rst_n && en && model_en_count >= 4 && !trig_pending) begin
       trig_pending = 1;
       trig_age = 0;
     end
@@ -174,8 +188,8 @@ module seccds_seq_tb;
         if (controls[i] !== expected[i]) begin
           mismatches++;
           if (mismatches <= 20)
-            $display("  MISMATCH at %0t us: %s = %b, model %b (model position %0d, window %0d)",
-                     $realtime / 1000.0, NAMES[i], controls[i], expected[i], model_pos,
+            $display("  MISMATCH at %0.2f us: %s = %b, model %b (model position %0d, window %0d)",
+                     $realtime / 1000.0, control_name(i), controls[i], expected[i], model_pos,
                      model_width);
         end
     end
@@ -198,18 +212,18 @@ module seccds_seq_tb;
   task automatic rule(input bit ok, input string text);
     if (!ok) begin
       rule_failures++;
-      if (rule_failures <= 20) $display("  RULE at %0t us: %s", $realtime / 1000.0, text);
+      if (rule_failures <= 20) $display("  RULE at %0.2f us: %s", $realtime / 1000.0, text);
     end
   endtask
 
   task automatic exclusive(input int a, input int b);
-    rule(!(controls[a] && controls[b]), {NAMES[a], " and ", NAMES[b], " high together"});
+    rule(!(controls[a] && controls[b]), {control_name(a), " and ", control_name(b), " high together"});
     if (controls[a] && $realtime == last_rise[a])
       rule(last_fall[b] <= $realtime - HALF || last_rise[b] < 0,
-           {NAMES[a], " rose less than a half clock after ", NAMES[b], " fell"});
+           {control_name(a), " rose less than a half clock after ", control_name(b), " fell"});
     if (controls[b] && $realtime == last_rise[b])
       rule(last_fall[a] <= $realtime - HALF || last_rise[a] < 0,
-           {NAMES[b], " rose less than a half clock after ", NAMES[a], " fell"});
+           {control_name(b), " rose less than a half clock after ", control_name(a), " fell"});
   endtask
 
   always @(controls) begin
@@ -218,7 +232,7 @@ module seccds_seq_tb;
       for (int i = 0; i < 11; i++)
         if (controls[i] !== last_controls[i]) begin
           rule(last_rise[i] < $realtime - 1us && last_fall[i] < $realtime - 1us,
-               {NAMES[i], " changed twice within 1 us"});
+               {control_name(i), " changed twice within 1 us"});
           if (controls[i]) last_rise[i] = $realtime;
           else last_fall[i] = $realtime;
         end
@@ -285,7 +299,7 @@ module seccds_seq_tb;
   endtask
 
   task automatic report(input string text);
-    $display("[%0t us] %s: %0d half clocks checked, %0d mismatches, %0d rule failures so far",
+    $display("[%0.1f us] %s: %0d half clocks checked, %0d mismatches, %0d rule failures so far",
              $realtime / 1000.0, text, checked_halves, mismatches, rule_failures);
   endtask
 
@@ -302,7 +316,6 @@ module seccds_seq_tb;
     checking = 1;
 
     enable_and_settle();
-    foreach (NAMES[i]) ;
     convert(8'd1);
     convert(8'd10);
     convert(8'd10);
