@@ -7,9 +7,10 @@ seccds conversions over levels and steps
 .include ip/seccds.spice
 
 .save v(phi1a) v(phi1a_bot) v(phi1b_bot) v(phi3) v(valid) v(vin) v(vadc) v(vref) v(vout) v(drive) i(vsense)
-.tran 0.5u {tstop} 0 2u
+.tran 0.5u {tstop} 0 1u
 
 .control
+set num_threads=1
 run
 let charge = integ(i(vsense))
 linearize v(phi1a) v(phi1a_bot) v(phi1b_bot) v(phi3) v(valid) v(vin) v(vadc) v(vref) v(vout) v(drive) charge

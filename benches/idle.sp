@@ -38,6 +38,7 @@ xdut vdd_ip 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az 
 .tran 1u 400u
 
 .control
+set num_threads=1
 run
 meas tran idle_a avg i(vsense) from=200u to=400u
 if length(idle_a) = 0

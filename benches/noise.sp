@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vreference reference 0 {vref}
 rreference reference vref 200
-vpin pin 0 {vref}
+vpin pin 0 dc {vref} ac 1
 rtissue pin vin 2k
 ven en 0 {vdd}
 
@@ -49,12 +49,14 @@ xdut vdd 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi
 .options sparse
 
 .control
+set num_threads=1
 * Each network is solved with its switches closed, and the noise that the opening
 * switch freezes is integrated from 1 kHz up, because correlated double sampling
 * removes what lies below the conversion rate. The weights refer each frozen voltage
 * to the input: C1a and C1b directly, C2 at reset by 2 C2/C1 = 1.5, the transfer by
 * (C1 + 2 C2)/C1 = 2.5, C3 at reset and the phi3 output by 1/2.4.
-let total = 0
+* Every result is copied to a variable and its plots are destroyed, so a failed
+* noise run leaves no total behind and the next read fails instead of reusing it.
 
 * sampling before, across C1a
 alter vphi1a_unit dc = 1
@@ -62,9 +64,9 @@ alter vphi1a_bot_unit dc = 1
 alter vphi_az_unit dc = 1
 alter vphi_c2_unit dc = 1
 noise v(xdut.ref_a, xdut.pin_a) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network sample_before: $&part V rms"
-let total = total + part^2
+set sample_before = $&onoise_total
+echo "network sample_before: $sample_before V rms"
+destroy all
 alter vphi1a_unit dc = 0
 alter vphi1a_bot_unit dc = 0
 
@@ -72,32 +74,32 @@ alter vphi1a_bot_unit dc = 0
 alter vphi1b_unit dc = 1
 alter vphi1b_bot_unit dc = 1
 noise v(xdut.ref_b, xdut.pin_b) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network sample_after: $&part V rms"
-let total = total + part^2
+set sample_after = $&onoise_total
+echo "network sample_after: $sample_after V rms"
+destroy all
 alter vphi1b_unit dc = 0
 alter vphi1b_bot_unit dc = 0
 
 * C2 reset, frozen when Sc2a and Sc2b open
 noise v(xdut.c2_a, xdut.c2_b) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network c2_reset: $&part V rms"
-let total = total + (1.5 * part)^2
+set c2_reset = $&onoise_total
+echo "network c2_reset: $c2_reset V rms"
+destroy all
 alter vphi_c2_unit dc = 0
 
 * transfer, frozen on C2 when S2a and S2b open
 alter vphi2_unit dc = 1
 noise v(xdut.c2_a, xdut.c2_b) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network transfer: $&part V rms"
-let total = total + (2.5 * part)^2
+set transfer = $&onoise_total
+echo "network transfer: $transfer V rms"
+destroy all
 alter vphi2_unit dc = 0
 
 * C3 reset, frozen when Saz and S3r open
 noise v(xdut.s, xdut.n3) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network c3_reset: $&part V rms"
-let total = total + (part / 2.4)^2
+set c3_reset = $&onoise_total
+echo "network c3_reset: $c3_reset V rms"
+destroy all
 alter vphi_az_unit dc = 0
 
 * amplify, sampled by the ADC
@@ -105,11 +107,11 @@ alter vphi3_unit dc = 1
 alter vphi_c2_unit dc = 1
 alter vvalid_unit dc = 1
 noise v(vadc) vpin dec 10 1k 10g
-let part = onoise_total
-echo "network amplify: $&part V rms"
-let total = total + (part / 2.4)^2
+set amplify = $&onoise_total
+echo "network amplify: $amplify V rms"
+destroy all
 
-let vin_uvrms = sqrt(total) * 1e6
+let vin_uvrms = sqrt($sample_before^2 + $sample_after^2 + (1.5 * $c2_reset)^2 + (2.5 * $transfer)^2 + ($c3_reset / 2.4)^2 + ($amplify / 2.4)^2) * 1e6
 echo "vin_uvrms = $&vin_uvrms"
 .endc
 .end
