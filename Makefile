@@ -40,13 +40,17 @@ conversion: all
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
 # the project's own tests, then the sign-off
-test: unit-tests signoff pending
+test: unit-tests pending signoff
 
 unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
 
+# every configuration in signoff/, the included limits files aside
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
 
 pending:
 	@echo "open items (signoff/pending):"

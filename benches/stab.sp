@@ -1,9 +1,126 @@
-stab placeholder
-vdd vdd 0 {vdd}
-xs a b vdd vdd 0 seccds_tg
-r1 a 0 1k
+seccds loop stability
+
+* supply, reference and pin level
+vsupply vdd 0 {vdd}
+vreference vref 0 {vref}
+vpin vin 0 {vref}
+vlow low 0 0
+
+* monitor core with breakable loops
+* The OTA output reaches the buffer through OTA_OUT and BUF_IN, and the summing node
+* reaches the OTA through S and OTA_INN, so each loop can be opened by a series source.
+.subckt stab_core VDD VSS VIN VREF VOUT OTA_OUT BUF_IN S OTA_INN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
+xbias VDD VSS VDD iota ibuf seccds_bias
+xota VDD VSS VREF OTA_INN OTA_OUT iota seccds_ota
+xbuf VDD VSS BUF_IN VOUT VOUT ibuf seccds_buf
+xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 VSS seccds_caps
+xs1a_sample VIN pin_a PHI1A VDD VSS seccds_tg
+xs1a_transfer VIN pin_a PHI2 VDD VSS seccds_tg
+xs1b_sample VIN pin_b PHI1B VDD VSS seccds_tg
+xs1b_transfer VIN pin_b PHI2 VDD VSS seccds_tg
+xs1ae ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
+xs1be ref_b VREF PHI1B_BOT VDD VSS seccds_tg
+xs2a ref_a c2_a PHI2 VDD VSS seccds_tg
+xs2b ref_b c2_b PHI2 VDD VSS seccds_tg
+xsc2a c2_a S PHI_C2 VDD VSS seccds_tg
+xsc2b c2_b VREF PHI_C2 VDD VSS seccds_tg
+xsaz_1 OTA_OUT S PHI_AZ VDD VSS seccds_tg
+xsaz_2 OTA_OUT S PHI_AZ VDD VSS seccds_tg
+xs3r n3 VREF PHI_AZ VDD VSS seccds_tg
+xs3 n3 VOUT PHI3 VDD VSS seccds_tg
+cwire_pin_a pin_a VSS 10f
+cwire_pin_b pin_b VSS 10f
+cwire_ota_out OTA_OUT VSS 8f
+cwire_s S VSS 4f
+cwire_n3 n3 VSS 4f
+cwire_vout VOUT VSS 10f
+cwire_iota iota VSS 5f
+cwire_ibuf ibuf VSS 5f
+xadc VOUT vadc VDD VDD VSS seccds_tg
+xcadc vadc VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+.ends stab_core
+
+* phi3 loop, opened at the buffer input
+* The summing node floats in phi3, so 1 Tohm to VOUT sets its DC level with a
+* pole near 0.2 Hz, far below the crossover.
+xphi3 vdd 0 vin vref vout_phi3 ret_phi3 inj_phi3 s_phi3 s_phi3 low low low low low vdd low vdd stab_core
+vbreak_phi3 inj_phi3 ret_phi3 dc 0 ac 1
+rdc_phi3 s_phi3 vout_phi3 1t
+
+* autozero loops, opened at the OTA's inverting input
+* idle
+xidle vdd 0 vin vref vout_idle ota_idle ota_idle ret_idle inj_idle low low low low low low vdd vdd stab_core
+vbreak_idle inj_idle ret_idle dc 0 ac 1
+
+* sample before, C1a on the OTA output
+xsample vdd 0 vin vref vout_sample ota_sample ota_sample ret_sample inj_sample vdd vdd low low low low vdd vdd stab_core
+vbreak_sample inj_sample ret_sample dc 0 ac 1
+
+* transfer, C3 alone on the summing node
+xtransfer vdd 0 vin vref vout_transfer ota_transfer ota_transfer ret_transfer inj_transfer low low low low vdd low vdd low stab_core
+vbreak_transfer inj_transfer ret_transfer dc 0 ac 1
+
+* buffer alone at unity gain, opened at its inverting input
+xbias_buf vdd 0 vdd iota_buf ibuf_buf seccds_bias
+xbuf vdd 0 vref inj_buf ret_buf ibuf_buf seccds_buf
+vbreak_buf inj_buf ret_buf dc 0 ac 1
+xadc_buf ret_buf vadc_buf vdd vdd 0 seccds_tg
+xcadc_buf vadc_buf 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+cwire_buf ret_buf 0 10f
+
+.save v(ret_phi3) v(inj_phi3) v(ret_idle) v(inj_idle) v(ret_sample) v(inj_sample)
+.save v(ret_transfer) v(inj_transfer) v(ret_buf) v(inj_buf)
+
 .control
-op
-echo "x = 1"
+set num_threads=1
+set loops = ( phi3 idle sample transfer buf )
+
+echo "solving the operating point and the loop gains"
+ac dec 40 1 1g
+
+* find each loop's crossover and phase margin
+foreach loop $loops
+  let gain = -v(ret_$loop) / v(inj_$loop)
+  let gain_db = db(gain)
+  let phase = 180 / pi * cph(gain)
+  let phase = phase - 360 * floor((phase[0] + 180) / 360)
+  let f = real(frequency)
+  let count = length(f)
+  let index = 1
+  let found = -1
+  while index < count
+    if gain_db[index - 1] >= 0 and gain_db[index] < 0
+      let found = index
+      break
+    end
+    let index = index + 1
+  end
+  if gain_db[0] < 0 or found < 0
+    echo "error: loop $loop has no unity-gain crossing"
+    quit 1
+  end
+  let fraction = gain_db[found - 1] / (gain_db[found - 1] - gain_db[found])
+  let crossing = exp(ln(f[found - 1]) + fraction * (ln(f[found]) - ln(f[found - 1])))
+  let margin = 180 + phase[found - 1] + fraction * (phase[found] - phase[found - 1])
+  let pm_$loop = margin
+  let ugf_$loop = crossing
+  let a0_$loop = gain_db[0]
+  let low_gain = gain_db[0]
+  echo "loop $loop: crossover $&crossing Hz, phase margin $&margin deg, low-frequency gain $&low_gain dB"
+end
+
+* report the worst autozero configuration
+let pm_az = pm_idle
+if pm_sample < pm_az
+  let pm_az = pm_sample
+end
+if pm_transfer < pm_az
+  let pm_az = pm_transfer
+end
+echo "ota_a0_db = $&a0_idle"
+echo "ota_ugf_hz = $&ugf_idle"
+echo "pm_deg = $&pm_phi3"
+echo "pm_az_deg = $&pm_az"
+echo "pm_buf_deg = $&pm_buf"
 .endc
 .end

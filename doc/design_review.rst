@@ -117,8 +117,11 @@ Findings of the second reading
        wide enough for the autozero pole holds tens of fC at ff_hot against a 0.2 fC
        budget.
      - blocks the autozero margin or error at the extreme corners
-     - open
-     - stab and conv benches at ss_cold and ff_hot
+     - Open. A run of the Saz pair alone (two 1 um gates on 5.25 pF) gave 5.2 kohm at
+       tt, 105 kohm at ss_cold and 0.91 kohm at ff_hot, and 0.59, 0.47 and 0.68 fC
+       injected into S. The case holds, and a gate booster within the device rating is
+       not designed yet, so it is on the pending list.
+     - stab bench (pm_az_deg) and conv bench at ss_cold and ff_hot
    * - S3
      - trig was neither a pulse nor a level, so a 1 us pulse could be missed and a held
        trig could start a second stimulation.
