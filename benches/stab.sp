@@ -10,9 +10,11 @@ vlow low 0 0
 * The OTA output reaches the buffer through OTA_OUT and BUF_IN, and the summing node
 * reaches the OTA through S and OTA_INN, so each loop can be opened by a series source.
 .subckt stab_core VDD VSS VIN VREF VOUT OTA_OUT BUF_IN S OTA_INN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
+* bias, amplifier and buffer
 xbias VDD VSS VDD iota ibuf seccds_bias
 xota VDD VSS VREF OTA_INN OTA_OUT iota seccds_ota
 xbuf VDD VSS BUF_IN VOUT VOUT ibuf seccds_buf
+* capacitors and switches
 xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 VSS seccds_caps
 xs1a_sample VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_transfer VIN pin_a PHI2 VDD VSS seccds_tg
@@ -28,6 +30,7 @@ xsaz_1 OTA_OUT S PHI_AZ VDD VSS seccds_tg
 xsaz_2 OTA_OUT S PHI_AZ VDD VSS seccds_tg
 xs3r n3 VREF PHI_AZ VDD VSS seccds_tg
 xs3 n3 VOUT PHI3 VDD VSS seccds_tg
+* wire loads as in the top level
 cwire_pin_a pin_a VSS 10f
 cwire_pin_b pin_b VSS 10f
 cwire_ota_out OTA_OUT VSS 8f
@@ -36,77 +39,106 @@ cwire_n3 n3 VSS 4f
 cwire_vout VOUT VSS 10f
 cwire_iota iota VSS 5f
 cwire_ibuf ibuf VSS 5f
+* ADC sampling capacitor, tracking, as in the second clock of phi3
 xadc VOUT vadc VDD VDD VSS seccds_tg
 xcadc vadc VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 .ends stab_core
+
+* Each loop is opened by a series voltage source and a shunt current source at a gate,
+* so Middlebrook's double injection gives the loop gain with the DC loop closed.
 
 * phi3 loop, opened at the buffer input
 * The summing node floats in phi3, so 1 Tohm to VOUT sets its DC level with a
 * pole near 0.2 Hz, far below the crossover.
 xphi3 vdd 0 vin vref vout_phi3 ret_phi3 inj_phi3 s_phi3 s_phi3 low low low low low vdd low vdd stab_core
 vbreak_phi3 inj_phi3 ret_phi3 dc 0 ac 1
+ibreak_phi3 0 ret_phi3 dc 0 ac 0
 rdc_phi3 s_phi3 vout_phi3 1t
 
 * autozero loops, opened at the OTA's inverting input
 * idle
 xidle vdd 0 vin vref vout_idle ota_idle ota_idle ret_idle inj_idle low low low low low low vdd vdd stab_core
 vbreak_idle inj_idle ret_idle dc 0 ac 1
+ibreak_idle 0 ret_idle dc 0 ac 0
 
 * sample before, C1a on the OTA output
 xsample vdd 0 vin vref vout_sample ota_sample ota_sample ret_sample inj_sample vdd vdd low low low low vdd vdd stab_core
 vbreak_sample inj_sample ret_sample dc 0 ac 1
+ibreak_sample 0 ret_sample dc 0 ac 0
 
 * transfer, C3 alone on the summing node
 xtransfer vdd 0 vin vref vout_transfer ota_transfer ota_transfer ret_transfer inj_transfer low low low low vdd low vdd low stab_core
 vbreak_transfer inj_transfer ret_transfer dc 0 ac 1
+ibreak_transfer 0 ret_transfer dc 0 ac 0
 
 * buffer alone at unity gain, opened at its inverting input
 xbias_buf vdd 0 vdd iota_buf ibuf_buf seccds_bias
 xbuf vdd 0 vref inj_buf ret_buf ibuf_buf seccds_buf
 vbreak_buf inj_buf ret_buf dc 0 ac 1
+ibreak_buf 0 ret_buf dc 0 ac 0
 xadc_buf ret_buf vadc_buf vdd vdd 0 seccds_tg
 xcadc_buf vadc_buf 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 cwire_buf ret_buf 0 10f
 
 .save v(ret_phi3) v(inj_phi3) v(ret_idle) v(inj_idle) v(ret_sample) v(inj_sample)
 .save v(ret_transfer) v(inj_transfer) v(ret_buf) v(inj_buf)
+.save i(vbreak_phi3) i(vbreak_idle) i(vbreak_sample) i(vbreak_transfer) i(vbreak_buf)
 
 .control
 set num_threads=1
 set loops = ( phi3 idle sample transfer buf )
 
-echo "solving the operating point and the loop gains"
+* inject voltage, then current, at every break
+echo "solving the operating point and the voltage-injected loop gains"
+ac dec 40 1 1g
+foreach loop $loops
+  alter vbreak_$loop acmag = 0
+  alter ibreak_$loop acmag = 1
+end
+echo "solving the current-injected loop gains"
 ac dec 40 1 1g
 
-* find each loop's crossover and phase margin
+* combine the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
+* Weak switches at ss and 0 C leave the summing node a high impedance, where
+* voltage injection alone shows a false second crossing near 70 MHz.
 foreach loop $loops
-  let gain = -v(ret_$loop) / v(inj_$loop)
+  let voltage_gain = -ac1.v(ret_$loop) / ac1.v(inj_$loop)
+  let current_gain = -(1 + ac2.i(vbreak_$loop)) / ac2.i(vbreak_$loop)
+  let gain_$loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+end
+
+foreach loop $loops
+  let gain = gain_$loop
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)
   let phase = phase - 360 * floor((phase[0] + 180) / 360)
   let f = real(frequency)
   let count = length(f)
   let index = 1
-  let found = -1
+  let crossings = 0
+  let margin = 1000
+  let crossing = 0
   while index < count
-    if gain_db[index - 1] >= 0 and gain_db[index] < 0
-      let found = index
-      break
+    if (gain_db[index - 1] >= 0 and gain_db[index] < 0) or (gain_db[index - 1] < 0 and gain_db[index] >= 0)
+      let fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+      let here = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+      let crossings = crossings + 1
+      if here < margin
+        let margin = here
+      end
+      let crossing = exp(ln(f[index - 1]) + fraction * (ln(f[index]) - ln(f[index - 1])))
     end
     let index = index + 1
   end
-  if gain_db[0] < 0 or found < 0
+  if gain_db[0] < 0 or crossings < 1
     echo "error: loop $loop has no unity-gain crossing"
     quit 1
   end
-  let fraction = gain_db[found - 1] / (gain_db[found - 1] - gain_db[found])
-  let crossing = exp(ln(f[found - 1]) + fraction * (ln(f[found]) - ln(f[found - 1])))
-  let margin = 180 + phase[found - 1] + fraction * (phase[found] - phase[found - 1])
   let pm_$loop = margin
   let ugf_$loop = crossing
   let a0_$loop = gain_db[0]
   let low_gain = gain_db[0]
-  echo "loop $loop: crossover $&crossing Hz, phase margin $&margin deg, low-frequency gain $&low_gain dB"
+  echo "loop $loop: $&crossings crossing(s), last at $&crossing Hz, phase margin $&margin deg, low-frequency gain $&low_gain dB"
 end
 
 * report the worst autozero configuration

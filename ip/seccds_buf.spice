@@ -33,12 +33,12 @@ xmp_tail_1 tail_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 xmp_tail_2 tail_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet input pair
-* lvt 5/1 runs in weak inversion for gm and keeps the tail saturated from 0.65 V up
+* lvt 5/1 runs in weak inversion for gm and conducts from about 0.55 V up at ss and 0 C
 xmn_inp_1 fold_p2 INP tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn_inn_1 fold_p1 INN tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pfet input pair
-* lvt 5/1 with its well on the tail avoids body effect and keeps the pair on up to 0.95 V at ss and 0 C
+* lvt 5/1 with its well on the tail avoids body effect and keeps the pair on up to about 1.0 V at ss and 0 C
 xmp_inp_1 fold_n2 INP tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp_inn_1 fold_n1 INN tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -84,8 +84,8 @@ xmp_load_9 OUT pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 * 22 um square is about 1 pF, sized for a 2.3 MHz unity-gain frequency
 * The metal3 plate (c1) goes on OUT, where its substrate capacitance is harmless.
 xcc comp OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 30 um of 0.35 um high-poly (about 30 kohm) is well above 1/gm of the driver, so the zero is in the left half-plane near the output pole
-xrz first comp VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* 40 um of 0.35 um high-poly (about 40 kohm) is well above 1/gm of the driver, so the zero is in the left half-plane near the output pole
+xrz first comp VSS sky130_fd_pr__res_high_po w=0.35 l=40
 
 * estimated wire loads
 cwire_ib IB VSS 2f

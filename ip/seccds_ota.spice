@@ -3,28 +3,29 @@
 .subckt seccds_ota VDD VSS INP INN OUT IB
 
 * bias diode
-* 0.5 uA a unit at W/L = 0.5 sits in moderate inversion, so the mirrors track over corners
-xbias_1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The 2/4 unit carries 0.5 uA in moderate inversion, so every mirror tracks it over corners.
+* With no current in IB this diode holds every nfet gate at VSS and the OTA draws only leakage.
+xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 2 units for 1 uA
-* 4 um length keeps the tail and sink outputs stiff for the 80 dB gain
+* tail, two units for 1 uA
 xtail_1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail_2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 2 units a side for the common centroid
-* W/L = 1 a side at 0.5 uA, near weak inversion for gm, 0.85 mV sigma
+* 2/4 units, W/L = 1 a side at 0.5 uA, near weak inversion for gm and 0.85 mV sigma a side
 xinp_1 out1 INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinp_2 out1 INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinn_1 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinn_2 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror load
-* lvt for headroom at ss cold, 2 um length for output resistance
+* lvt 8/4 keeps the pair saturated at ss and 0 C, and its length sets the first-stage gain
 xload_1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_2 out1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second stage, 7 load units for 3.5 uA
-* Same unit as the load, so the current density matches and the systematic offset is near zero
+* second stage, seven load units for 3.5 uA
+* The load unit at the same current density keeps the systematic offset near zero.
+* The 3.5 uA puts the output pole above the crossover with the 11 pF of the autozero phases.
 xdrive_1 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrive_2 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrive_3 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -33,7 +34,7 @@ xdrive_5 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd
 xdrive_6 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrive_7 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* second-stage sink, 7 bias units
+* second-stage sink, seven bias units
 xsink_1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_3 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,9 +44,11 @@ xsink_6 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 xsink_7 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
-* 3.5 pF sets the unity-gain frequency near 0.4 MHz with the pair's gm
-* 30 um of 0.35 um high_po, about 30 kohm, moves the zero into the left half plane
-xzero out1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* 41.8 um square, 3.5 pF, puts the unity-gain frequency near 0.4 MHz with the pair's gm
+* The metal3 plate (c1) goes on OUT, where its substrate capacitance is harmless.
+* 60 um of 0.35 um high_po, about 60 kohm, puts the zero near 0.75 MHz in the left half-plane.
+* A much larger resistor pulls the crossover up under the 0.75 pF of the transfer phase and costs margin there.
+xzero out1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=60
 xmiller zero OUT sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
 
 * metal3 plate load of the Miller capacitor

@@ -29,3 +29,23 @@ With 223 kohm the bias outputs were 0.63 uA at tt instead of 0.5 uA, because the
 ## The start-up bench rang after the EN edges
 
 With trapezoidal integration and a time step scaled to the ramp, the bias currents rang by 2% after the EN edges, and the restart error read 2.4% at the 1 ms ramp. The start-up bench uses Gear integration, which removed the ringing.
+
+## The OTA's first gain was 79.8 dB
+
+With 4/2 lvt load and driver units the OTA gave 79.8 dB at tt, short of 80 dB, because both stages lacked output resistance. Units of 8/4 give 85.8, 85.7 and 84.3 dB at tt, ss_cold and ff_hot with the output at 0.9 V.
+
+## The autozero margin was 54 degrees at ff_hot
+
+With a 30 kohm nulling resistor the sample-before loop, which drives 11 pF, had 59.5 degrees at tt and 54 at ff_hot. A 60 kohm resistor moves the zero near 0.75 MHz and gives 70 and 65 degrees. A 150 kohm resistor put the zero below the crossover and cost the transfer loop its margin.
+
+## An alter of the loop break hit its DC value
+
+`alter @vbreak_$loop[acmag]` was read by ngspice as an indexed variable, and the second sweep put 1 A of DC into S. The stability bench uses `alter vbreak_$loop acmag = 0`.
+
+## Voltage injection alone showed a false crossing
+
+At ss_cold the summing node is high-impedance behind weak gates, and voltage injection alone showed a second unity crossing near 70 MHz. The stability bench combines voltage and current injection (Middlebrook), which shows one crossing a loop.
+
+## The buffer's margin fell on the resistor and capacitor corners
+
+A 30 um nulling resistor gave 64.4 degrees at ff in the plain model corner but 60.1 degrees at ff_hot, whose low resistor and capacitor values shrink both the resistor and the Miller capacitor. A 40 um resistor gives 66.2 degrees.
