@@ -31,7 +31,29 @@ C1a samples the pin before the pulse and C1b after it. In the transfer the pin d
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`), simulated from the schematic of every block with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist. The run ended SIGNOFF OPEN, and each unmet row is on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.4119 | V/V | ff_hot | 2.4085 | 2.4119 | met on the schematic |
+| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 1.1544 | mV | ff_hot sample 3 | 0.0051054 | 1.1544 | missed on the schematic |
+| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.002965 | mV | tt | 5.4341e-06 | 0.002965 | met on the schematic |
+| Input-referred error at every corner, without mismatch | at most 0.5 | 1.091 | mV | ff_hot | 0.040184 | 1.091 | missed on the schematic (stretch) |
+| Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 100.33 | mV | tt | 100.33 | 100.33 | met on the schematic |
+| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 100.35 | mV | ff_hot | 100.27 | 100.35 | met on the schematic |
+| OTA phase margin in the phi3 feedback configuration | at least 60 | 91.212 | deg | ff_hot | 91.212 | 118.2 | met on the schematic |
+| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 64.722 | deg | ff_hot | 64.722 | 88.825 | met on the schematic |
+| Output buffer phase margin at unity gain with the 4 pF ADC load | at least 60 | 73.504 | deg | ff_hot | 73.504 | 106.8 | met on the schematic |
+| Bias current 100 us after each supply ramp, against its forced-on value | at most 5 | 0 | % | tt tramp=10u | 0 | 0 | met on the schematic |
+| Supply current while converting | at most 25 | 15.434 | uA | tt | 15.434 | 15.434 | met on the schematic |
+| Supply current with EN low | at most 200 | 104.02 | nA | ff_hot | 104.02 | 104.02 | met on the schematic |
+| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 |  | mV |  |  |  | not measured |
+| Self-checking sequencer bench against the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Input-referred noise in uVrms, estimated from .noise | at most 100 | 477.9 | uV | ff_hot | 175.76 | 477.9 | missed on the schematic (stretch) |
 
 ## Ports
 
