@@ -3,8 +3,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/seccds.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := seccds_ota seccds_bias seccds_tg
 
-.PHONY: all seq seq-test synth stimulus conversion test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth stimulus layout conversion test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -29,6 +32,15 @@ synth:
 	@mkdir -p build/synth
 	yosys -q -l build/synth/seccds_seq.log -p "read_slang rtl/seccds_seq.sv; synth -top seccds_seq; check -assert; stat"
 
+# drawn blocks, each from its Magic script
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl \
+	    < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
+
 # bench stimulus from the case lists
 stimulus: benches/conv_stimulus.inc benches/func_stimulus.inc
 
@@ -46,7 +58,7 @@ unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
 
 # every configuration in signoff/, the included limits files aside
-signoff: all
+signoff: all layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

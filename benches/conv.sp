@@ -4,7 +4,7 @@ seccds conversions over levels and steps
 .param cblock=0.9u rtissue=2k
 .include benches/conv_stimulus.inc
 .include benches/harness.inc
-.include ip/seccds.spice
+.include benches/cells.inc
 
 .save v(phi1a) v(phi1a_bot) v(phi1b_bot) v(phi3) v(valid) v(vin) v(vadc) v(vref) v(vout) v(drive) i(vsense)
 .tran 0.5u {tstop} 0 1u

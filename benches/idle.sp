@@ -29,7 +29,7 @@ xadc vout vadc low vdd 0 seccds_tg
 xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 xdut vdd_ip 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 seccds
-.include ip/seccds.spice
+.include benches/cells.inc
 
 .save i(vsense)
 

@@ -43,7 +43,7 @@ xadc vout vadc valid vdd 0 seccds_tg
 xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 xdut vdd 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 seccds
-.include ip/seccds.spice
+.include benches/cells.inc
 
 * KLU breaks .noise, so the sparse solver is used.
 .options sparse
@@ -63,7 +63,7 @@ alter vphi1a_unit dc = 1
 alter vphi1a_bot_unit dc = 1
 alter vphi_az_unit dc = 1
 alter vphi_c2_unit dc = 1
-noise v(xdut.ref_a, xdut.pin_a) vpin dec 10 1k 10g
+noise v(xdut.xcore.ref_a, xdut.xcore.pin_a) vpin dec 10 1k 10g
 set sample_before = $&onoise_total
 echo "network sample_before: $sample_before V rms"
 destroy all
@@ -73,7 +73,7 @@ alter vphi1a_bot_unit dc = 0
 * sampling after, across C1b
 alter vphi1b_unit dc = 1
 alter vphi1b_bot_unit dc = 1
-noise v(xdut.ref_b, xdut.pin_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.ref_b, xdut.xcore.pin_b) vpin dec 10 1k 10g
 set sample_after = $&onoise_total
 echo "network sample_after: $sample_after V rms"
 destroy all
@@ -81,7 +81,7 @@ alter vphi1b_unit dc = 0
 alter vphi1b_bot_unit dc = 0
 
 * C2 reset, frozen when Sc2a and Sc2b open
-noise v(xdut.c2_a, xdut.c2_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g
 set c2_reset = $&onoise_total
 echo "network c2_reset: $c2_reset V rms"
 destroy all
@@ -89,14 +89,14 @@ alter vphi_c2_unit dc = 0
 
 * transfer, frozen on C2 when S2a and S2b open
 alter vphi2_unit dc = 1
-noise v(xdut.c2_a, xdut.c2_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g
 set transfer = $&onoise_total
 echo "network transfer: $transfer V rms"
 destroy all
 alter vphi2_unit dc = 0
 
 * C3 reset, frozen when Saz and S3r open
-noise v(xdut.s, xdut.n3) vpin dec 10 1k 10g
+noise v(xdut.s, xdut.xcore.n3) vpin dec 10 1k 10g
 set c3_reset = $&onoise_total
 echo "network c3_reset: $c3_reset V rms"
 destroy all

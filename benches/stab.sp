@@ -6,43 +6,14 @@ vreference vref 0 {vref}
 vpin vin 0 {vref}
 vlow low 0 0
 
-* monitor core with breakable loops
-* The OTA output reaches the buffer through OTA_OUT and BUF_IN, and the summing node
-* reaches the OTA through S and OTA_INN, so each loop can be opened by a series source.
-.subckt stab_core VDD VSS VIN VREF VOUT OTA_OUT BUF_IN S OTA_INN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
-* bias, amplifier and buffer
-xbias VDD VSS VDD iota ibuf seccds_bias
-xota VDD VSS VREF OTA_INN OTA_OUT iota seccds_ota
-xbuf VDD VSS BUF_IN VOUT VOUT ibuf seccds_buf
-* capacitors and switches
-xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 VSS seccds_caps
-xs1a_sample VIN pin_a PHI1A VDD VSS seccds_tg
-xs1a_transfer VIN pin_a PHI2 VDD VSS seccds_tg
-xs1b_sample VIN pin_b PHI1B VDD VSS seccds_tg
-xs1b_transfer VIN pin_b PHI2 VDD VSS seccds_tg
-xs1ae ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
-xs1be ref_b VREF PHI1B_BOT VDD VSS seccds_tg
-xs2a ref_a c2_a PHI2 VDD VSS seccds_tg
-xs2b ref_b c2_b PHI2 VDD VSS seccds_tg
-xsc2a c2_a S PHI_C2 VDD VSS seccds_tg
-xsc2b c2_b VREF PHI_C2 VDD VSS seccds_tg
-xsaz_1 OTA_OUT S PHI_AZ VDD VSS seccds_tg
-xsaz_2 OTA_OUT S PHI_AZ VDD VSS seccds_tg
-xs3r n3 VREF PHI_AZ VDD VSS seccds_tg
-xs3 n3 VOUT PHI3 VDD VSS seccds_tg
-* wire loads as in the top level
-cwire_pin_a pin_a VSS 10f
-cwire_pin_b pin_b VSS 10f
-cwire_ota_out OTA_OUT VSS 8f
-cwire_s S VSS 4f
-cwire_n3 n3 VSS 4f
-cwire_vout VOUT VSS 10f
-cwire_iota iota VSS 5f
-cwire_ibuf ibuf VSS 5f
-* ADC sampling capacitor, tracking, as in the second clock of phi3
+* monitor core, whose loop nodes are ports so that each loop can be opened
+.include benches/cells.inc
+
+* ADC sampling capacitor, tracking as in the second clock of phi3
+.subckt stab_adc VOUT VDD VSS
 xadc VOUT vadc VDD VDD VSS seccds_tg
 xcadc vadc VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-.ends stab_core
+.ends stab_adc
 
 * Each loop is opened by a series voltage source and a shunt current source at a gate,
 * so Middlebrook's double injection gives the loop gain with the DC loop closed.
@@ -50,24 +21,28 @@ xcadc vadc VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 * phi3 loop, opened at the buffer input
 * The summing node floats in phi3, so 1 Tohm to VOUT sets its DC level with a
 * pole near 0.2 Hz, far below the crossover.
-xphi3 vdd 0 vin vref vout_phi3 ret_phi3 inj_phi3 s_phi3 s_phi3 low low low low low vdd low vdd stab_core
+xphi3 vdd 0 vin vref vout_phi3 vdd low low low low low vdd low vdd ret_phi3 inj_phi3 s_phi3 s_phi3 seccds_core
+xadc_phi3 vout_phi3 vdd 0 stab_adc
 vbreak_phi3 inj_phi3 ret_phi3 dc 0 ac 1
 ibreak_phi3 0 ret_phi3 dc 0 ac 0
 rdc_phi3 s_phi3 vout_phi3 1t
 
 * autozero loops, opened at the OTA's inverting input
 * idle
-xidle vdd 0 vin vref vout_idle ota_idle ota_idle ret_idle inj_idle low low low low low low vdd vdd stab_core
+xidle vdd 0 vin vref vout_idle vdd low low low low low low vdd vdd ota_idle ota_idle ret_idle inj_idle seccds_core
+xadc_idle vout_idle vdd 0 stab_adc
 vbreak_idle inj_idle ret_idle dc 0 ac 1
 ibreak_idle 0 ret_idle dc 0 ac 0
 
 * sample before, C1a on the OTA output
-xsample vdd 0 vin vref vout_sample ota_sample ota_sample ret_sample inj_sample vdd vdd low low low low vdd vdd stab_core
+xsample vdd 0 vin vref vout_sample vdd vdd vdd low low low low vdd vdd ota_sample ota_sample ret_sample inj_sample seccds_core
+xadc_sample vout_sample vdd 0 stab_adc
 vbreak_sample inj_sample ret_sample dc 0 ac 1
 ibreak_sample 0 ret_sample dc 0 ac 0
 
 * transfer, C3 alone on the summing node
-xtransfer vdd 0 vin vref vout_transfer ota_transfer ota_transfer ret_transfer inj_transfer low low low low vdd low vdd low stab_core
+xtransfer vdd 0 vin vref vout_transfer vdd low low low low vdd low vdd low ota_transfer ota_transfer ret_transfer inj_transfer seccds_core
+xadc_transfer vout_transfer vdd 0 stab_adc
 vbreak_transfer inj_transfer ret_transfer dc 0 ac 1
 ibreak_transfer 0 ret_transfer dc 0 ac 0
 
@@ -76,8 +51,7 @@ xbias_buf vdd 0 vdd iota_buf ibuf_buf seccds_bias
 xbuf vdd 0 vref inj_buf ret_buf ibuf_buf seccds_buf
 vbreak_buf inj_buf ret_buf dc 0 ac 1
 ibreak_buf 0 ret_buf dc 0 ac 0
-xadc_buf ret_buf vadc_buf vdd vdd 0 seccds_tg
-xcadc_buf vadc_buf 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xadc_buf ret_buf vdd 0 stab_adc
 cwire_buf ret_buf 0 10f
 
 .save v(ret_phi3) v(inj_phi3) v(ret_idle) v(inj_idle) v(ret_sample) v(inj_sample)

@@ -1,15 +1,24 @@
 * seccds top level
 
 .subckt seccds VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
+xcore VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
++ ota_out ota_out s s seccds_core
+.ends seccds
+
+* core with the phi3 and autozero loops on ports
+* OTA_OUT drives BUF_IN and S drives OTA_INN in the product. The stability bench
+* opens the loops between them.
+.subckt seccds_core VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
++ OTA_OUT BUF_IN S OTA_INN
 
 * bias, amplifier and buffer
 * The buffer closes the phi3 loop with the OTA, so its offset drops out with the OTA's.
 xbias VDD VSS EN iota ibuf seccds_bias
-xota VDD VSS VREF s ota_out iota seccds_ota
-xbuf VDD VSS ota_out VOUT VOUT ibuf seccds_buf
+xota VDD VSS VREF OTA_INN OTA_OUT iota seccds_ota
+xbuf VDD VSS BUF_IN VOUT VOUT ibuf seccds_buf
 
 * capacitor array
-xcaps pin_a ref_a pin_b ref_b c2_a c2_b s n3 VSS seccds_caps
+xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 VSS seccds_caps
 
 * pin switches S1a and S1b, one gate for each phase
 xs1a_sample VIN pin_a PHI1A VDD VSS seccds_tg
@@ -18,7 +27,7 @@ xs1b_sample VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_transfer VIN pin_b PHI2 VDD VSS seccds_tg
 
 * reference-plate switches S1ae and S1be
-xs1ae ref_a ota_out PHI1A_BOT VDD VSS seccds_tg
+xs1ae ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1be ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 
 * island switches S2a and S2b, a matched pair
@@ -26,13 +35,13 @@ xs2a ref_a c2_a PHI2 VDD VSS seccds_tg
 xs2b ref_b c2_b PHI2 VDD VSS seccds_tg
 
 * C2 reset and read switches Sc2a and Sc2b, a matched pair
-xsc2a c2_a s PHI_C2 VDD VSS seccds_tg
+xsc2a c2_a S PHI_C2 VDD VSS seccds_tg
 xsc2b c2_b VREF PHI_C2 VDD VSS seccds_tg
 
 * autozero switch Saz
 * Two gates in parallel put the Saz pole on 5.25 pF well above the OTA's unity-gain frequency.
-xsaz_1 ota_out s PHI_AZ VDD VSS seccds_tg
-xsaz_2 ota_out s PHI_AZ VDD VSS seccds_tg
+xsaz_1 OTA_OUT S PHI_AZ VDD VSS seccds_tg
+xsaz_2 OTA_OUT S PHI_AZ VDD VSS seccds_tg
 
 * C3 reset and feedback switches S3r and S3
 xs3r n3 VREF PHI_AZ VDD VSS seccds_tg
@@ -42,11 +51,11 @@ xs3 n3 VOUT PHI3 VDD VSS seccds_tg
 cwire_vin VIN VSS 20f
 cwire_pin_a pin_a VSS 10f
 cwire_pin_b pin_b VSS 10f
-cwire_ota_out ota_out VSS 8f
-cwire_s s VSS 4f
+cwire_ota_out OTA_OUT VSS 8f
+cwire_s S VSS 4f
 cwire_n3 n3 VSS 4f
 cwire_vout VOUT VSS 10f
 cwire_iota iota VSS 5f
 cwire_ibuf ibuf VSS 5f
 
-.ends seccds
+.ends seccds_core

@@ -7,9 +7,20 @@
 * With no current in IB this diode holds every nfet gate at VSS and the OTA draws only leakage.
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* bias gate filter
+* The diode and the bias generator's channel noise, mirrored seven times into the output,
+* dominated the autozero noise. 500 kohm and 4 pF put the corner near 80 kHz, far below
+* the loop bandwidth, and settle in 2 us after EN rises.
+xfilter_1 IB filter_1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+xfilter_2 filter_1 filter_2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+xfilter_3 filter_2 filter_3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+xfilter_4 filter_3 filter_4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+xfilter_5 filter_4 NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=100
+xcfilter NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+
 * tail, two units for 1 uA
-xtail_1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail_2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_1 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_2 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 2 units a side for the common centroid
 * 2/4 units, W/L = 1 a side at 0.5 uA, near weak inversion for gm and 0.85 mV sigma a side
@@ -35,13 +46,13 @@ xdrive_6 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd
 xdrive_7 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second-stage sink, seven bias units
-xsink_1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_3 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_4 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_5 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_6 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_7 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
 * 41.8 um square, 3.5 pF, puts the unity-gain frequency near 0.4 MHz with the pair's gm
