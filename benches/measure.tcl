@@ -6,6 +6,10 @@ namespace eval measure {
     variable rail 12.0
     variable rail_margin 0.5
     variable step_tolerance 0.02
+    # movement below which the output counts as numerically still (V)
+    variable still 1e-6
+    # largest ratio of successive half-clock movements that is extrapolated
+    variable ratio_limit 0.98
 }
 
 # Read an ngspice wrdata table into a dict of column lists
@@ -92,7 +96,8 @@ proc measure::at {table name time} {
 
 # Sample every conversion of a run
 # Each conversion gives the pin levels when S1ae and S1be open, the ADC sample just
-# after VALID falls, VREF at that time, and VOUT over the last half clock of phi3.
+# after VALID falls, VREF at that time, and VOUT at three points a half clock apart
+# at the end of phi3.
 proc measure::conversions {table count half_clock} {
     set before [edges $table phi1a_bot fall]
     set after [edges $table phi1b_bot fall]
@@ -114,8 +119,7 @@ proc measure::conversions {table count half_clock} {
             start [lindex $starts $k] end $end_phi3 \
             va $va vb $vb dv [expr {$vb - $va}] \
             vadc [at $table vadc $sample_time] vref [at $table vref $sample_time] \
-            vout_end [at $table vout [expr {$end_phi3 - 0.02 * $half_clock}]] \
-            vout_early [at $table vout [expr {$end_phi3 - 1.02 * $half_clock}]]]
+            vout_tail [lmap back {2.02 1.02 0.02} {at $table vout [expr {$end_phi3 - $back * $half_clock}]}]]
     }
     return $result
 }
@@ -158,10 +162,31 @@ proc measure::reading_mv {sample} {
 }
 
 # Settling of one conversion, input-referred in mV
-# The output must not move over the last half clock of phi3.
+# The distance to the final value is extrapolated from three samples a half clock
+# apart as a geometric series, so a slow tail counts in full and not by its last
+# movement. Time constants up to 1.2 ms are seen in full. The ratio is held at 0.98,
+# because leakage into the summing node at 70 C ramps the output by a few uV each
+# half clock, and a ramp never converges. A slower tail reads 49 times its last movement.
 proc measure::settle_mv {sample} {
     variable gain_nominal
-    return [expr {abs([dict get $sample vout_end] - [dict get $sample vout_early]) / $gain_nominal * 1e3}]
+    variable still
+    variable ratio_limit
+    lassign [dict get $sample vout_tail] first middle last
+    set early [expr {$middle - $first}]
+    set late [expr {$last - $middle}]
+    if {abs($early) <= $still && abs($late) <= $still} {
+        set remaining [expr {abs($late)}]
+    } else {
+        set ratio [expr {abs($early) > 0 ? $late / $early : 1.0}]
+        if {$ratio <= 0} {
+            # ringing, so no tail to extrapolate: take the larger step
+            set remaining [expr {max(abs($early), abs($late))}]
+        } else {
+            set ratio [expr {min($ratio, $ratio_limit)}]
+            set remaining [expr {abs($late) * $ratio / (1.0 - $ratio)}]
+        }
+    }
+    return [expr {$remaining / $gain_nominal * 1e3}]
 }
 
 # Gain magnitudes from the +dV and -dV pairs at each level, for |dV| of 10 mV or more
