@@ -56,6 +56,7 @@ test: unit-tests pending signoff
 
 unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
+	tclsh tests/noise_test.tcl
 
 # every configuration in signoff/, the included limits files aside
 signoff: all layout

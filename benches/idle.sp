@@ -28,10 +28,16 @@ rphi_c2 high phi_c2 200
 xadc vout vadc low vdd 0 seccds_tg
 xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
-xdut vdd_ip 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 seccds
+* monitor core, each block on its own supply sense
+vsense_bias vdd_ip vdd_bias 0
+vsense_ota vdd_ip vdd_ota 0
+vsense_buf vdd_ip vdd_buf 0
+vsense_switch vdd_ip vdd_switch 0
+xdut vdd_bias vdd_ota vdd_buf vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2
++ ota_out ota_out s s seccds_core
 .include benches/cells.inc
 
-.save i(vsense)
+.save i(vsense) i(vsense_bias) i(vsense_ota) i(vsense_buf) i(vsense_switch)
 
 * Take the current from a transient, since a failed operating point would silently
 * become one and could leave the bias in a false state.
@@ -40,12 +46,25 @@ xdut vdd_ip 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az 
 .control
 set num_threads=1
 run
+let idle_a = -1
 meas tran idle_a avg i(vsense) from=200u to=400u
-if length(idle_a) = 0
+if idle_a = -1
   echo "idle current was not measured"
   quit 1
 end
 let idle_na = abs(idle_a) * 1e9
 echo "idd_na = $&idle_na"
+
+* break the current down by block
+foreach block bias ota buf switch
+  let block_a = -1
+  meas tran block_a avg i(vsense_$block) from=200u to=400u
+  if block_a = -1
+    echo "the $block current was not measured"
+    quit 1
+  end
+  let block_na = abs(block_a) * 1e9
+  echo "idle_na_$block = $&block_na"
+end
 .endc
 .end

@@ -57,13 +57,15 @@ set num_threads=1
 * (C1 + 2 C2)/C1 = 2.5, C3 at reset and the phi3 output by 1/2.4.
 * Every result is copied to a variable and its plots are destroyed, so a failed
 * noise run leaves no total behind and the next read fails instead of reusing it.
+* Each network's integrated contributions go to a file for the breakdown.
 
 * sampling before, across C1a
 alter vphi1a_unit dc = 1
 alter vphi1a_bot_unit dc = 1
 alter vphi_az_unit dc = 1
 alter vphi_c2_unit dc = 1
-noise v(xdut.xcore.ref_a, xdut.xcore.pin_a) vpin dec 10 1k 10g
+noise v(xdut.xcore.ref_a, xdut.xcore.pin_a) vpin dec 10 1k 10g 1
+print all > noise_sample_before.txt
 set sample_before = $&onoise_total
 echo "network sample_before: $sample_before V rms"
 destroy all
@@ -73,7 +75,8 @@ alter vphi1a_bot_unit dc = 0
 * sampling after, across C1b
 alter vphi1b_unit dc = 1
 alter vphi1b_bot_unit dc = 1
-noise v(xdut.xcore.ref_b, xdut.xcore.pin_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.ref_b, xdut.xcore.pin_b) vpin dec 10 1k 10g 1
+print all > noise_sample_after.txt
 set sample_after = $&onoise_total
 echo "network sample_after: $sample_after V rms"
 destroy all
@@ -81,7 +84,8 @@ alter vphi1b_unit dc = 0
 alter vphi1b_bot_unit dc = 0
 
 * C2 reset, frozen when Sc2a and Sc2b open
-noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g 1
+print all > noise_c2_reset.txt
 set c2_reset = $&onoise_total
 echo "network c2_reset: $c2_reset V rms"
 destroy all
@@ -89,14 +93,16 @@ alter vphi_c2_unit dc = 0
 
 * transfer, frozen on C2 when S2a and S2b open
 alter vphi2_unit dc = 1
-noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g
+noise v(xdut.xcore.c2_a, xdut.xcore.c2_b) vpin dec 10 1k 10g 1
+print all > noise_transfer.txt
 set transfer = $&onoise_total
 echo "network transfer: $transfer V rms"
 destroy all
 alter vphi2_unit dc = 0
 
 * C3 reset, frozen when Saz and S3r open
-noise v(xdut.s, xdut.xcore.n3) vpin dec 10 1k 10g
+noise v(xdut.s, xdut.xcore.n3) vpin dec 10 1k 10g 1
+print all > noise_c3_reset.txt
 set c3_reset = $&onoise_total
 echo "network c3_reset: $c3_reset V rms"
 destroy all
@@ -106,7 +112,8 @@ alter vphi_az_unit dc = 0
 alter vphi3_unit dc = 1
 alter vphi_c2_unit dc = 1
 alter vvalid_unit dc = 1
-noise v(vadc) vpin dec 10 1k 10g
+noise v(vadc) vpin dec 10 1k 10g 1
+print all > noise_amplify.txt
 set amplify = $&onoise_total
 echo "network amplify: $amplify V rms"
 destroy all

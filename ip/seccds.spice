@@ -1,21 +1,22 @@
 * seccds top level
 
 .subckt seccds VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
-xcore VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
+xcore VDD VDD VDD VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
 + ota_out ota_out s s seccds_core
 .ends seccds
 
-* core with the phi3 and autozero loops on ports
-* OTA_OUT drives BUF_IN and S drives OTA_INN in the product. The stability bench
-* opens the loops between them.
-.subckt seccds_core VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
+* core with the phi3 and autozero loops and each block's supply on ports
+* OTA_OUT drives BUF_IN and S drives OTA_INN in the product, and the four supplies
+* are one. The stability bench opens the loops, and the idle bench measures each
+* block's current from its own supply.
+.subckt seccds_core VDD_BIAS VDD_OTA VDD_BUF VDD VSS VIN VREF VOUT EN PHI1A PHI1A_BOT PHI1B PHI1B_BOT PHI2 PHI3 PHI_AZ PHI_C2
 + OTA_OUT BUF_IN S OTA_INN
 
 * bias, amplifier and buffer
 * The buffer closes the phi3 loop with the OTA, so its offset drops out with the OTA's.
-xbias VDD VSS EN iota ibuf seccds_bias
-xota VDD VSS VREF OTA_INN OTA_OUT iota seccds_ota
-xbuf VDD VSS BUF_IN VOUT VOUT ibuf seccds_buf
+xbias VDD_BIAS VSS EN iota ibuf seccds_bias
+xota VDD_OTA VSS VREF OTA_INN OTA_OUT iota seccds_ota
+xbuf VDD_BUF VSS BUF_IN VOUT VOUT ibuf seccds_buf
 
 * capacitor array
 xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 VSS seccds_caps

@@ -5,33 +5,7 @@ set here [file dirname [info script]]
 set root [file dirname $here]
 source [file join $root benches cases.tcl]
 source [file join $root benches measure.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass  $name"
-    } else {
-        incr ::failed
-        puts "FAIL  $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr ::passed
-            puts "pass  $name"
-            return
-        }
-        puts "FAIL  $name: wrong error: $message"
-    } else {
-        puts "FAIL  $name: no error"
-    }
-    incr ::failed
-}
+source [file join $here check.tcl]
 
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
@@ -169,5 +143,4 @@ fails "a flat logic column fails" {
     measure::edges $flat_table valid fall
 } "*never swings*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
