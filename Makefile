@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := seccds_ota seccds_bias seccds_tg
 
-.PHONY: all seq seq-test synth stimulus layout conversion test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth stimulus layout conversion crossings mismatch long-window test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -42,7 +42,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
 
 # bench stimulus from the case lists
-stimulus: benches/conv_stimulus.inc benches/func_stimulus.inc
+stimulus: $(foreach run,conv func mismatch long_window,benches/$(run)_stimulus.inc)
 
 benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
 	tclsh benches/stimulus.tcl $< > $@
@@ -50,6 +50,10 @@ benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
 # one conversion of +100 mV at the chosen corner
 conversion: all
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
+
+# records outside CI, written to doc/records
+crossings mismatch long-window: all layout
+	tclsh benches/records.tcl $(subst -,_,$@)
 
 # the project's own tests, then the sign-off
 test: unit-tests pending signoff

@@ -21,8 +21,8 @@ proc main {argv} {
         set folder $::env(SIGNOFF_DIR)
     }
     set case_list [cases::read $case_path]
-    puts "reading [file join $folder $bench.dat] for [llength $case_list] conversions"
-    set table [measure::read_table [file join $folder $bench.dat]]
+    puts "reading [file join $folder conversions.dat] for [llength $case_list] conversions"
+    set table [measure::read_table [file join $folder conversions.dat]]
     set samples [measure::conversions $table [llength $case_list] $cases::half_clock]
     measure::check_stimulus $table $case_list $samples
     puts "stimulus steps within 2% of the case list, stimulator clear of its rail"

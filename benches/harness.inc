@@ -19,11 +19,9 @@ vreset reset 0 pwl(0 0 30u 0 30.05u {vdd})
 venable enable 0 pwl(0 0 40u 0 40.05u {vdd})
 renable enable en 1k
 btrig trig 0 v = v(trig_unit) * {vdd}
-vlow low 0 0
-vhigh high 0 {vdd}
 
-* sequencer through d_cosim, window = 10 written most significant bit first
-aseq_in [clock reset enable trig low low low low high low high low] [clock_d reset_d enable_d trig_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] bridge_in
+* sequencer through d_cosim, the window bits w7 to w0 from the stimulus
+aseq_in [clock reset enable trig w7 w6 w5 w4 w3 w2 w1 w0] [clock_d reset_d enable_d trig_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] bridge_in
 aseq [clock_d reset_d enable_d trig_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d] [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] sequencer
 aseq_out [phi1a_d phi1a_bot_d phi1b_d phi1b_bot_d phi2_d phi3_d phi_az_d phi_c2_d stim_d valid_d busy_d] [phi1a_o phi1a_bot_o phi1b_o phi1b_bot_o phi2_o phi3_o phi_az_o phi_c2_o stim valid busy] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}

@@ -50,3 +50,7 @@ puts "vbody body 0 pwl ([pwl $body])"
 puts "vstep step 0 pwl ([pwl $step])"
 puts "* trigger in units of vdd"
 puts "vtrig_unit trig_unit 0 pwl ([pwl $trig])"
+puts "* window of $cases::window clocks, bit by bit"
+for {set bit 7} {$bit >= 0} {incr bit -1} {
+    puts "vwindow$bit w$bit 0 [expr {($cases::window >> $bit) & 1 ? "{vdd}" : 0}]"
+}

@@ -135,6 +135,12 @@ fails "a missing table fails" {measure::read_table [file join $here cases absent
 fails "a non-number fails" {measure::read_table [file join $here cases garbled.dat]} "*non-number*"
 fails "a short line fails" {measure::read_table [file join $here cases short_line.dat]} "*fields*"
 fails "a garbled case list fails" {cases::read [file join $here cases garbled.cases]} "*not a level and a step*"
+fails "a window past 255 fails" {cases::read [file join $here cases bad_window.cases]} "*not a window*"
+fails "a case list with no window fails" {cases::read [file join $here cases no_window.cases]} "*gives no window*"
+cases::read [file join $here cases pair_10mv.cases]
+check "a window of 0 runs one clock, so a slot is 19 clocks" {[near [cases::slot] 0.95e-3 1e-12]}
+set cases::window 255
+check "a window of 255 makes a slot of 273 clocks" {[near [cases::slot] 13.65e-3 1e-12]}
 fails "a case with no step fails" {cases::read [file join $here cases no_step.cases]} "*no step*"
 fails "a missing conversion fails" {measure::conversions $table 3 $cases::half_clock} "*edges where 3 conversions*"
 fails "a flat logic column fails" {
