@@ -9,15 +9,14 @@ vamplifier amplifier 0 {vref}
 vcontrol control_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 rcontrol control_drive control 200
 
-* Saz, two gates from the OTA output onto the summing node, C3 held by S3r
-xsaz_1 amplifier saz control vdd 0 seccds_tg
-xsaz_2 amplifier saz control vdd 0 seccds_tg
+* Saz alone, from the OTA output onto the summing node, C3 held by S3r
+xsaz amplifier saz control vdd 0 seccds_tg
 xc3_saz saz vref sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3_saz_2 saz vref sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 
 * Saz and S3r together, as placed, so that C3 floats on both plates once they open
-xsaz_float_1 amplifier saz_float control vdd 0 seccds_tg
-xsaz_float_2 amplifier saz_float control vdd 0 seccds_tg
+* The wire loads are those of S and N3 in the core.
+xsaz_float amplifier saz_float control vdd 0 seccds_tg
 xc3_float saz_float n3_float sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3_float_2 saz_float n3_float sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xs3r_float vref n3_float control vdd 0 seccds_tg
@@ -65,10 +64,12 @@ echo "float_fc = $&float_fc"
 echo "s3r_fc = $&s3r_fc"
 echo "adc_fc = $&adc_fc"
 
-* input-referred error of each, C3 and C2/C3 = 6 turn charge into output and input volts
+* input-referred error of each, charge over its capacitor and the gain of 2.4
 let saz_mv = abs(saz_fc * 1e-15 / c3 / 2.4 * 1e3)
+let float_mv = abs(float_fc * 1e-15 / c3 / 2.4 * 1e3)
 let adc_mv = abs(adc_fc * 1e-15 / cadc / 2.4 * 1e3)
 echo "saz_error_mv = $&saz_mv"
+echo "float_error_mv = $&float_mv"
 echo "adc_error_mv = $&adc_mv"
 .endc
 .end

@@ -40,9 +40,9 @@ xsc2a c2_a S PHI_C2 VDD VSS seccds_tg
 xsc2b c2_b VREF PHI_C2 VDD VSS seccds_tg
 
 * autozero switch Saz
-* Two gates in parallel put the Saz pole on 5.25 pF well above the OTA's unity-gain frequency.
-xsaz_1 OTA_OUT S PHI_AZ VDD VSS seccds_tg
-xsaz_2 OTA_OUT S PHI_AZ VDD VSS seccds_tg
+* One gate, since a second one doubled the charge left on C3 when Saz opens (0.4 to
+* 0.8 fC) and the loop keeps 64 degrees or more with one.
+xsaz OTA_OUT S PHI_AZ VDD VSS seccds_tg
 
 * C3 reset and feedback switches S3r and S3
 xs3r n3 VREF PHI_AZ VDD VSS seccds_tg
