@@ -78,14 +78,15 @@ Findings of the first review
      - blocks error
      - The islands sit near VREF, every whole-circuit run sets gmin to 1e-15, and the
        window has an upper limit from the 70 C leakage.
-     - gmin in the sign-off configuration; the longest-window run is not made yet
+     - gmin in the sign-off configuration, and the longest-window record
+       (``make long-window``)
    * - R10
      - The drawn blocks need limits of kind analog, which the locked file of kind models
        cannot give.
      - blocks the layout checks
      - Limits of kind analog for the OTA, the bias and the switch are locked before
        layout.
-     - not built yet: the drawn blocks are on the pending list
+     - the lock check of signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml
    * - R11
      - Unequal switches on the two islands, 2.7 fF apart, 0.35 mV.
      - degrades error
@@ -117,11 +118,10 @@ Findings of the second reading
        wide enough for the autozero pole holds tens of fC at ff_hot against a 0.2 fC
        budget.
      - blocks the autozero margin or error at the extreme corners
-     - Open. A run of the Saz pair alone (two 1 um gates on 5.25 pF) gave 5.2 kohm at
-       tt, 105 kohm at ss_cold and 0.91 kohm at ff_hot, and 0.59, 0.47 and 0.68 fC
-       injected into S. The case holds, and a gate booster within the device rating is
-       not designed yet, so it is on the pending list.
-     - stab bench (pm_az_deg) and conv bench at ss_cold and ff_hot
+     - Saz is one gate. The autozero loop keeps 64 degrees or more at every corner
+       with it, and the charge it leaves on C3, opening with S3r as placed, is 0.013
+       to 0.045 fC.
+     - stab bench (pm_az_deg) and inject bench at every corner
    * - S3
      - trig was neither a pulse nor a level, so a 1 us pulse could be missed and a held
        trig could start a second stimulation.
@@ -129,3 +129,72 @@ Findings of the second reading
      - Each rising edge starts one conversion. The edge is captured asynchronously,
        synchronised with two flip-flops, and discarded while busy or not ready.
      - the sequencer's own testbench, a 1 us trig and a held trig
+
+Findings of the review of the first landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The error grew with dV as 0.0043 dV at every corner (1.09 mV at -200 mV at
+       ff_hot), a gain of 2.4085 to 2.4119. C2's metal3 plate on island b raised the
+       gain by 0.27%, and the loads on c2_a, which carry island a's excursion into S,
+       by 0.027% a fF.
+     - blocks error
+     - Half of C1a's units turn their metal3 plate to island a, whose 36.6 fF lowers
+       the gain by the amount that C2's plate and c2_a's loads raise it. Both sides are
+       metal3 plates of the same units, so they track over the capacitor corners.
+     - gain and error rows at every corner, 10 seeds, with the drawn switches
+   * - V2
+     - A constant error near -0.085 mV, with Saz's injection open.
+     - degrades error
+     - The inject bench measures each switch. Two Saz gates left 0.41 to 0.79 fC on a
+       held C3, so Saz is one gate. Opening with S3r as placed, it leaves 0.007 to
+       0.025 mV input-referred, and the ADC's own switch 0.022 to 0.046 mV.
+     - inject bench at every corner, error rows
+   * - V3
+     - The noise estimate read five times the kT/C figure.
+     - misses the noise stretch row
+     - The noise bench prints each network's largest devices. The OTA's bias diode
+       and the bias generator's pfets led, so the OTA's nfet bias gates are filtered
+       by 500 kohm and 4 pF. The OTA's input pair, output stage and zero resistor over
+       the loop bandwidth remain, and the row is still missed.
+     - noise bench at every corner (stretch row)
+   * - V4
+     - The settling figure read a 1 mV, 1 ms tail as 0.01 mV.
+     - weakens settling
+     - The figure extrapolates three samples a half clock apart as a geometric series,
+       and sees time constants up to 1.2 ms in full.
+     - settling row, tests/measure_test.tcl with known exponentials
+   * - V5
+     - benches/stab.sp carried its own copy of the switch network.
+     - drift
+     - ip/seccds.spice holds seccds_core with the loop nodes on ports, which seccds
+       wraps, and the stability bench instantiates it.
+     - the three phase-margin rows
+   * - V6
+     - Run output under build/ was tracked.
+     - hygiene
+     - Removed, and build/ is ignored.
+     - .gitignore
+   * - V7
+     - The buffer overshot on a rising 0.5 V step, and the OTA had 78 dB at ss_cold
+       with its output at 1.38 V.
+     - degrades settling and gain
+     - No change. The conv bench's +-200 mV cases put the output at 0.42 and 1.38 V,
+       and settle and convert within the rows at ss_cold and ff_hot (see the README).
+     - conv bench, its +-200 mV cases at ss_cold and ff_hot
+   * - V8
+     - The disabled current was not accounted for.
+     - datasheet
+     - seccds_core puts each block's supply on a port, and the idle bench measures
+       each. At ff_hot the switches draw 103.9 of the 104 nA, about 6.1 nA a gate.
+     - idle bench (idle_na_bias, idle_na_ota, idle_na_buf, idle_na_switch)
+

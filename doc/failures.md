@@ -49,3 +49,31 @@ At ss_cold the summing node is high-impedance behind weak gates, and voltage inj
 ## The buffer's margin fell on the resistor and capacitor corners
 
 A 30 um nulling resistor gave 64.4 degrees at ff in the plain model corner but 60.1 degrees at ff_hot, whose low resistor and capacitor values shrink both the resistor and the Miller capacitor. A 40 um resistor gives 66.2 degrees.
+
+## The gain read 0.4% high at every corner
+
+With every metal3 plate of C1a on the pin side, the gain read 2.4085 to 2.4119. Charge conservation on the islands gave the terms. C2's 54.8 fF metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and raised the gain by 0.27%. The 4 fF of wire and the two switch terminals on c2_a carry island a's 0.7 dV excursion into S in phi3 and raised it by 0.027% a fF. Runs with each load removed at tt confirmed both (2.4039 without C2's plate load, 2.4077 without the c2_a wire). Half of C1a's units now put their metal3 plate on island a, whose 36.6 fF lowers the gain by the same amount, and the gain reads 2.3995 to 2.4003 at the three corners.
+
+## Two Saz gates doubled the charge left on C3
+
+Saz was two gates in parallel, sized for an autozero pole far above the crossover. The injection bench measured 0.41 to 0.79 fC onto a held C3 from the pair. One gate halves that, and the autozero loop keeps 64 to 82 degrees of margin, so Saz is now one gate.
+
+## The OTA's bias line carried the bias generator's noise into the autozero samples
+
+The noise estimate read 478 uVrms at ff_hot. ngspice's per-device summary put the OTA's bias diode and the beta multiplier's pfets on top, mirrored seven times into the output stage above the loop bandwidth. A 500 kohm and 4 pF filter on the OTA's nfet bias gates brought the estimate to 298 uVrms.
+
+## The settling figure could not see a slow tail
+
+The output's movement over the last half clock of phi3 reads a 1 mV tail with a 1 ms time constant as 0.01 mV. The figure now extrapolates three samples a half clock apart as a geometric series. The first version held the ratio at 0.999 and read 2.1 mV at ff_hot, because leakage into the summing node at 70 C ramps the output by about 5 uV each half clock and a ramp never converges. The ratio is now held at 0.98, which sees time constants up to 1.2 ms in full.
+
+## The idle breakdown printed no block names
+
+ngspice does not expand `${block}` in an echo, so the idle bench printed `idle_$block_na` for every block. The figures are now named `idle_na_$block`, where the variable ends the word.
+
+## The switch's gate wire coupled onto its terminal
+
+The first drawn transmission gate ran its ctlb wire 0.7 um from terminal A, which gave 0.18 fF from A to the gate drive and moved the function reading to 99.58 mV at ff_hot. The inverter and the switch columns were swapped, so that the inverter's static sources face the switch and both gate wires run along the outer edge. A to ctlb fell to 0.024 fF.
+
+## Guard rings that shared a side failed DRC
+
+Two device generators whose guard rings overlapped on a shared side gave tap contacts that overlapped across subcells, which Magic's DRC refuses. The rings are now 0.27 um apart, each with its full contacts.
