@@ -59,18 +59,7 @@ xsink_7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * The metal3 plate (c1) goes on OUT, where its substrate capacitance is harmless.
 * 60 um of 0.35 um high_po, about 60 kohm, puts the zero near 0.75 MHz in the left half-plane.
 * A much larger resistor pulls the crossover up under the 0.75 pF of the transfer phase and costs margin there.
-xzero out1 zero VSS sky130_fd_pr__res_high_po w=0.35 l=60
+xzero out1 zero VSS sky130_fd_pr__res_high_po_0p35 l=60
 xmiller zero OUT sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-
-* metal3 plate load of the Miller capacitor
-cpar_miller OUT VSS 28.5f
-
-* estimated wire loads
-cwire_tail tail VSS 2f
-cwire_mirror mirror VSS 2f
-cwire_out1 out1 VSS 3f
-cwire_zero zero VSS 2f
-cwire_ib IB VSS 2f
-cwire_out OUT VSS 3f
 
 .ends seccds_ota
