@@ -24,11 +24,11 @@ xn2_8 gate_p gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16
 
 * degeneration resistor, five segments
 * About 280 kohm in total, which sets 0.25 uA a branch at tt, 37 C.
-xr1 source_r r12 VSS sky130_fd_pr__res_high_po w=0.69 l=120
-xr2 r12 r23 VSS sky130_fd_pr__res_high_po w=0.69 l=120
-xr3 r23 r34 VSS sky130_fd_pr__res_high_po w=0.69 l=120
-xr4 r34 r45 VSS sky130_fd_pr__res_high_po w=0.69 l=120
-xr5 r45 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=120
+xr1 source_r r12 VSS sky130_fd_pr__res_high_po_0p69 l=120
+xr2 r12 r23 VSS sky130_fd_pr__res_high_po_0p69 l=120
+xr3 r23 r34 VSS sky130_fd_pr__res_high_po_0p69 l=120
+xr4 r34 r45 VSS sky130_fd_pr__res_high_po_0p69 l=120
+xr5 r45 VSS VSS sky130_fd_pr__res_high_po_0p69 l=120
 
 * pfet mirror, core pair
 * w=2 l=4 units give about 150 mV of overdrive for matching and leave headroom at ss, 0 C
@@ -63,17 +63,5 @@ xpdown_n gate_n enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xpdown_sense sense enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdown_ota IOTA enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdown_buf IBUF enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire loads
-cwire_enb enb VSS 2f
-cwire_gate_n gate_n VSS 5f
-cwire_gate_p gate_p VSS 5f
-cwire_source_r source_r VSS 4f
-cwire_r12 r12 VSS 3f
-cwire_r23 r23 VSS 3f
-cwire_r34 r34 VSS 3f
-cwire_r45 r45 VSS 3f
-cwire_sense sense VSS 2f
-cwire_kick_supply kick_supply VSS 1f
 
 .ends seccds_bias
