@@ -151,7 +151,8 @@ Findings of the review of the first landing
      - Half of C1a's units turn their metal3 plate to island a, whose 36.6 fF lowers
        the gain by the amount that C2's plate and c2_a's loads raise it. Both sides are
        metal3 plates of the same units, so they track over the capacitor corners.
-     - gain and error rows at every corner, 10 seeds, with the drawn switches
+     - gain and error rows at every corner, 10 seeds, with the drawn OTA, bias and
+       switches (gain 2.3988 to 2.3998)
    * - V2
      - A constant error near -0.085 mV, with Saz's injection open.
      - degrades error
@@ -188,13 +189,15 @@ Findings of the review of the first landing
      - The buffer overshot on a rising 0.5 V step, and the OTA had 78 dB at ss_cold
        with its output at 1.38 V.
      - degrades settling and gain
-     - No change. The conv bench's +-200 mV cases put the output at 0.42 and 1.38 V,
-       and settle and convert within the rows at ss_cold and ff_hot (see the README).
+     - No change. The conv bench's +-200 mV cases put the output at 0.42 and 1.38 V.
+       In the sign-off run they read 0.066 to 0.109 mV of error at ss_cold and 0.014
+       to 0.187 mV at ff_hot, each settled within 0.01 mV, against 1.0 and 0.5 mV.
      - conv bench, its +-200 mV cases at ss_cold and ff_hot
    * - V8
      - The disabled current was not accounted for.
      - datasheet
      - seccds_core puts each block's supply on a port, and the idle bench measures
-       each. At ff_hot the switches draw 103.9 of the 104 nA, about 6.1 nA a gate.
+       each. At ff_hot the 16 switches draw 83.1 of the 83.3 nA, about 5.2 nA a gate,
+       and the bias, OTA and buffer 0.06, 0.02 and 0.04 nA.
      - idle bench (idle_na_bias, idle_na_ota, idle_na_buf, idle_na_switch)
 
