@@ -77,3 +77,19 @@ The first drawn transmission gate ran its ctlb wire 0.7 um from terminal A, whic
 ## Guard rings that shared a side failed DRC
 
 Two device generators whose guard rings overlapped on a shared side gave tap contacts that overlapped across subcells, which Magic's DRC refuses. The rings are now 0.27 um apart, each with its full contacts.
+
+## Magic dropped a device placed on a copy of itself
+
+Magic discards a cell that lands exactly on an identical copy, and a rotated resistor segment generated at the origin landed on the segment placed before it. The OTA script now generates every device well below the layout and then moves it into place.
+
+## The high-po resistors lost their marker layer
+
+The first LVS of the bias saw every segment as res_generic_po, and KLayout's DRC reported rpm.1a on the OTA's segments. A `gds write` that follows a DRC check in the same Magic session leaves the resistor marker (86/20) out. Each layout script writes its GDS once, before its DRC check.
+
+## Guard-ring contacts on adjacent sides clashed at the corner
+
+Asking a generator for contacts on two adjacent ring sides gave mcon spacing, width and metal1 faults at the shared corner. Only the left side, or the left and right sides, get contacts, and the supply rails run along the ring's centre line.
+
+## A spare gate contact was below the metal1 minimum area
+
+The l = 0.15 generator's unused bottom gate contact is smaller than the 0.083 um2 metal1 minimum. The bias script adds metal1 over it.
