@@ -10,7 +10,7 @@ xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * bias gate filter
 * The diode and the bias generator's channel noise, mirrored seven times into the output,
 * dominated the autozero noise. 500 kohm and 4 pF put the corner near 80 kHz, far below
-* the loop bandwidth, and settle in 2 us after EN rises.
+* the loop bandwidth, with a 2 us time constant that settles long before a trig is taken.
 xfilter_1 IB filter_1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 xfilter_2 filter_1 filter_2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 xfilter_3 filter_2 filter_3 VSS sky130_fd_pr__res_high_po_0p35 l=100
