@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := seccds_ota seccds_bias seccds_tg
 
-.PHONY: all seq seq-test synth stimulus layout conversion crossings mismatch long-window test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -18,19 +18,25 @@ build/seq/seccds_seq.vvp: rtl/seccds_seq.sv rtl/seccds_seq_cosim.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/seccds_seq_cosim.sv rtl/seccds_seq.sv
 
-# sequencer testbench against its reference model
-seq-test: build/seq/seccds_seq_tb.vvp
-	vvp -n $< | tee build/seq/seccds_seq_tb.log
-	@grep -qx 'failures = 0' build/seq/seccds_seq_tb.log
-
-build/seq/seccds_seq_tb.vvp: tests/seq/seccds_seq_tb.sv rtl/seccds_seq.sv
+# sequencer bench against the real-number model, and its reset test
+seq-test:
 	@mkdir -p build/seq
-	iverilog -g2012 -o $@ tests/seq/seccds_seq_tb.sv rtl/seccds_seq.sv
+	tclsh benches/seq/seq.tcl > build/seq/figures.txt
+	@cat build/seq/figures.txt
+	@grep -qx 'failures = 0' build/seq/figures.txt
+	@grep -qx 'unknown_outputs = 0' build/seq/figures.txt
 
 # sequencer synthesis check
 synth:
 	@mkdir -p build/synth
 	yosys -q -l build/synth/seccds_seq.log -p "read_slang rtl/seccds_seq.sv; synth -top seccds_seq; check -assert; stat"
+
+# sequencer through the stock OpenROAD flow, and tests of its report readers
+flow:
+	@PDK_ROOT=$(PDK_ROOT) tclsh flow/seccds_seq.tcl
+
+flow-test:
+	tclsh tests/flow_test.tcl
 
 # drawn blocks, each from its Magic script
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -61,6 +67,9 @@ test: unit-tests pending signoff
 unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
 	tclsh tests/noise_test.tcl
+	tclsh tests/model_test.tcl
+	tclsh tests/seq_test.tcl
+	tclsh tests/flow_test.tcl
 
 # every configuration in signoff/, the included limits files aside
 signoff: all layout

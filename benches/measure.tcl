@@ -96,8 +96,8 @@ proc measure::at {table name time} {
 
 # Sample every conversion of a run
 # Each conversion gives the pin levels when S1ae and S1be open, the ADC sample just
-# after VALID falls, VREF at that time, and VOUT at three points a half clock apart
-# at the end of phi3.
+# after VALID falls, VREF at that time, and VOUT at three points a quarter clock
+# apart, while VALID is high, up to the instant it falls.
 proc measure::conversions {table count half_clock} {
     set before [edges $table phi1a_bot fall]
     set after [edges $table phi1b_bot fall]
@@ -119,7 +119,7 @@ proc measure::conversions {table count half_clock} {
             start [lindex $starts $k] end $end_phi3 \
             va $va vb $vb dv [expr {$vb - $va}] \
             vadc [at $table vadc $sample_time] vref [at $table vref $sample_time] \
-            vout_tail [lmap back {2.02 1.02 0.02} {at $table vout [expr {$end_phi3 - $back * $half_clock}]}]]
+            vout_tail [lmap back {1.02 0.52 0.02} {at $table vout [expr {[lindex $valid $k] - $back * $half_clock}]}]]
     }
     return $result
 }
@@ -162,11 +162,14 @@ proc measure::reading_mv {sample} {
 }
 
 # Settling of one conversion, input-referred in mV
-# The distance to the final value is extrapolated from three samples a half clock
-# apart as a geometric series, so a slow tail counts in full and not by its last
-# movement. Time constants up to 1.2 ms are seen in full. The ratio is held at 0.98,
-# because leakage into the summing node at 70 C ramps the output by a few uV each
-# half clock, and a ramp never converges. A slower tail reads 49 times its last movement.
+# The output is read in the second half of VALID, up to the instant the ADC takes
+# it (a half clock before phi3 ends), so neither the ADC load's connection nor the
+# kick of its switch opening falls between the samples. The distance to the final
+# value is extrapolated from three samples a quarter clock apart as a geometric
+# series, so a slow tail counts in full and not by its last movement. Time constants
+# up to 0.6 ms are seen in full. The ratio is held at 0.98, because leakage into the
+# summing node at 70 C ramps the output by a few uV each quarter clock, and a ramp
+# never converges. A slower tail reads 49 times its last movement.
 proc measure::settle_mv {sample} {
     variable gain_nominal
     variable still

@@ -125,6 +125,8 @@ if pm_transfer < pm_az
 end
 echo "ota_a0_db = $&a0_idle"
 echo "ota_ugf_hz = $&ugf_idle"
+echo "phi3_a0_db = $&a0_phi3"
+echo "phi3_ugf_hz = $&ugf_phi3"
 echo "pm_deg = $&pm_phi3"
 echo "pm_az_deg = $&pm_az"
 echo "pm_buf_deg = $&pm_buf"

@@ -46,10 +46,11 @@ proc synthetic {case_list args} {
         set target [expr {$vref - $option(sign) * $option(gain) * $dv + $option(offset)}]
         if {$h >= 20 && $h < 25} {
             # settle exponentially from phi3's start, or ring about the target
+            # with a period of a half clock
             set since [expr {($h - 20) * $half}]
             set remaining [expr {$option(tail) * exp(-$since / $option(tau))}]
             if {$option(ring)} {
-                set remaining [expr {$remaining * cos(acos(-1) * $since / $half)}]
+                set remaining [expr {$remaining * cos(2 * acos(-1) * $since / $half)}]
             }
             set output [expr {$target + $remaining}]
         } elseif {$h >= 25 && $h < 99} {
@@ -88,20 +89,20 @@ check "a doubled gain reads 10 mV of error at 10 mV" {[near [measure::error_mv [
 set swapped [measure::conversions [synthetic $pair sign -1] 2 $cases::half_clock]
 check "a non-inverting output reads 20 mV of error at 10 mV" {[near [measure::error_mv [lindex $swapped 0]] 20.0 1e-6]}
 
-# settling tails with a 1 ms time constant, 0.883 of the start left at the last sample
-# The last half clock moves such a tail by 2.5% only.
-set tail [measure::conversions [synthetic $pair tail 1.2e-3] 2 $cases::half_clock]
-check "a 1.2 mV tail of 1 ms reads 0.441 mV input-referred" {[near [measure::settle_mv [lindex $tail 0]] 0.4415 0.009]}
-set double_tail [measure::conversions [synthetic $pair tail 2.4e-3] 2 $cases::half_clock]
-check "a 2.4 mV tail of 1 ms reads 0.883 mV" {[near [measure::settle_mv [lindex $double_tail 0]] 0.883 0.018]}
-set falling_tail [measure::conversions [synthetic $pair tail -1.2e-3] 2 $cases::half_clock]
-check "a tail from below reads the same as one from above" {[near [measure::settle_mv [lindex $falling_tail 0]] 0.4415 0.009]}
+# settling tails with a 0.5 ms time constant, 0.82 of the start left at the last sample
+# The last quarter clock moves such a tail by 2.5% only.
+set tail [measure::conversions [synthetic $pair tail 1.2e-3 tau 0.5e-3] 2 $cases::half_clock]
+check "a 1.2 mV tail of 0.5 ms reads 0.410 mV input-referred" {[near [measure::settle_mv [lindex $tail 0]] 0.4099 0.008]}
+set double_tail [measure::conversions [synthetic $pair tail 2.4e-3 tau 0.5e-3] 2 $cases::half_clock]
+check "a 2.4 mV tail of 0.5 ms reads 0.820 mV" {[near [measure::settle_mv [lindex $double_tail 0]] 0.8197 0.016]}
+set falling_tail [measure::conversions [synthetic $pair tail -1.2e-3 tau 0.5e-3] 2 $cases::half_clock]
+check "a tail from below reads the same as one from above" {[near [measure::settle_mv [lindex $falling_tail 0]] 0.4099 0.008]}
 set fast_tail [measure::conversions [synthetic $pair tail 0.5 tau 2e-6] 2 $cases::half_clock]
 check "a 0.5 V step with a 2 us time constant reads settled" {[measure::settle_mv [lindex $fast_tail 0]] < 0.001}
 set slow_tail [measure::conversions [synthetic $pair tail 12e-3 tau 10e-3] 2 $cases::half_clock]
-check "a 10 ms tail reads 49 times its last movement" {[near [measure::settle_mv [lindex $slow_tail 0]] [expr {49 * 12e-3 * exp(-99.5e-6 / 10e-3) * (1 - exp(-25e-6 / 10e-3)) / 2.4 * 1e3}] 0.01]}
+check "a 10 ms tail reads 49 times its last movement" {[near [measure::settle_mv [lindex $slow_tail 0]] [expr {49 * 12e-3 * exp(-87e-6 / 10e-3) * (1 - exp(-12.5e-6 / 10e-3)) / 2.4 * 1e3}] 0.01]}
 set ringing [measure::conversions [synthetic $pair tail 1e-3 tau 30e-6 ring 1] 2 $cases::half_clock]
-check "a ringing output reads its larger step" {[near [measure::settle_mv [lindex $ringing 0]] [expr {1e-3 * (exp(-74.5 / 30) + exp(-99.5 / 30)) / 2.4 * 1e3}] 0.002]}
+check "a ringing output reads its larger step" {[near [measure::settle_mv [lindex $ringing 0]] [expr {1e-3 * (exp(-74.5 / 30) * abs(cos(acos(-1) * 74.5 / 12.5)) + exp(-87.0 / 30) * abs(cos(acos(-1) * 87.0 / 12.5))) / 2.4 * 1e3}] 0.002]}
 
 # the pair in either order
 set reversed [cases::read [file join $here cases pair_10mv_reversed.cases]]

@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# Real-number model against the transistors
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here extract.tcl]
+source [file join $root benches cases.tcl]
+source [file join $root benches measure.tcl]
+
+proc report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; the sign-off runs this bench"
+    }
+    return $::env($name)
+}
+
+# Simulate one deck and return its log
+proc simulate {name deck} {
+    global root folder cells header netlist
+    set work [file join $folder $name]
+    file mkdir $work
+    model::deck [file join $root $deck] $root $cells $header $netlist [file join $work run.sp]
+    puts "simulating $deck"
+    set code [catch {exec sh -c "cd [list $work] && ngspice -b run.sp > run.log 2>&1"} message]
+    set channel [open [file join $work run.log]]
+    set log [read $channel]
+    close $channel
+    if {$code} {
+        error "ngspice failed on $deck, see [file join $work run.log]"
+    }
+    return $log
+}
+
+proc main {} {
+    global root folder cells header netlist
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set channel [open $netlist]
+    set cells [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} [read $channel]]
+    close $channel
+    set cells [lmap {line name} $cells {set name}]
+    puts "cells from the sign-off netlist: $cells"
+
+    # Characterise the blocks
+    set parameters [model::capacitances [model::figures [simulate caps benches/model/caps.sp]]]
+    set parameters [dict merge $parameters [model::loops [model::figures [simulate stab benches/stab.sp]]]]
+    dict set parameters vos_left \
+        [model::offset_left [model::figures [simulate inject benches/inject.sp]] [dict get $parameters c3]]
+    set supply [model::pick [model::figures [simulate supply benches/model/supply.sp]] \
+        {idd_disabled idd_enabled q_gate vos_ota vos_buf t_start}]
+    set parameters [dict merge $parameters $supply]
+    dict for {name value} $parameters {
+        puts [format "model parameter %-13s %.6g" $name $value]
+    }
+
+    # Convert +100 mV on the transistors
+    simulate transistors benches/func.sp
+    set case_list [cases::read [file join $root benches func.cases]]
+    set table [measure::read_table [file join $folder transistors conversions.dat]]
+    set sample [lindex [measure::conversions $table 1 $cases::half_clock] 0]
+    measure::check_stimulus $table $case_list [list $sample]
+    set valid_fall [lindex [measure::edges $table valid fall] 0]
+    set transistor_vout [measure::at $table vout $valid_fall]
+    set vref [measure::at $table vref $valid_fall]
+    set window $cases::window
+
+    # Run the model on the same pin levels
+    set work [file join $folder model]
+    file mkdir $work
+    set channel [open [file join $work model_parameters.svh] w]
+    puts $channel "// written by benches/model/model.tcl from the block simulations of this run"
+    puts $channel [model::parameter_define $parameters]
+    close $channel
+    puts "compiling the model"
+    exec iverilog -g2012 -I $work -o [file join $work model.vvp] \
+        [file join $root benches model model_tb.sv] [file join $root model seccds_model.sv] \
+        [file join $root rtl seccds_seq.sv] 2>@1
+    puts "running the model"
+    set log [exec vvp -n [file join $work model.vvp] \
+        +va=[dict get $sample va] +vb=[dict get $sample vb] +vref=$vref +window=$window]
+    foreach line [split $log \n] { puts "  [string map {{ = } {: }} $line]" }
+    set run [model::pick [model::figures $log] {vout_valid violations idd_ua}]
+    if {[dict get $run violations] != 0} {
+        error "the model saw [dict get $run violations] control states that it does not cover"
+    }
+
+    puts [format "transistors: VOUT %.6f V at VALID, model %.6f V" $transistor_vout [dict get $run vout_valid]]
+    report model_gain [expr {([dict get $run vout_valid] - $vref) / -[dict get $sample dv]}]
+    report model_idd_ua [dict get $run idd_ua]
+    report diff_mv [model::diff_mv [dict get $run vout_valid] $transistor_vout]
+}
+
+if {[catch {main} message]} {
+    puts stderr "model: $message"
+    exit 1
+}

@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# A conb_1 placed against some cells breaks the NPC spacing rule npc.2, so keep one
+# site clear on each side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
