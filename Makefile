@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := seccds_ota seccds_bias seccds_tg
 
-.PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window linearity test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -58,7 +58,7 @@ conversion: all
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
 # records outside CI, written to doc/records
-crossings mismatch long-window: all layout
+crossings mismatch long-window linearity: all layout
 	tclsh benches/records.tcl $(subst -,_,$@)
 
 # the project's own tests, then the sign-off

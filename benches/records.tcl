@@ -107,8 +107,62 @@ proc long_window {} {
     write_record long_window "Longest window" $text
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {crossings mismatch long_window}} {
-    puts stderr "usage: records.tcl crossings|mismatch|long_window"
+# Linearity: the model, with its parameters from this corner's block simulations,
+# converts -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V
+proc linearity {} {
+    global config
+    source benches/model/linearity.tcl
+    set text "The real-number model converts dV from -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V, driven by the sequencer's RTL. At each corner its parameters come from the model bench's block simulations (extracted OTA, bias and switches, schematic buffer and capacitor array). The reading is (VREF - VOUT)/2.4 at VALID's falling edge. Note that the model does not limit VOUT, so steps beyond +-200 mV, where VOUT leaves 0.42 to 1.38 V, show the ideal line.\n\n"
+    append text "| Corner | Level (V) | Gain | Offset (mV) | Deviation from the line (uV) | Worst error, +-200 mV (mV) | Worst error, +-300 mV (mV) |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    foreach corner {tt ss_cold ff_hot} {
+        set folder build/records/linearity_$corner
+        set output [simulate $config model --corner $corner --samples 0 --out $folder]
+        set parameters [glob -nocomplain $folder/spec/model/$corner/model/model_parameters.svh]
+        if {[llength $parameters] != 1} {
+            error "the model bench left no parameters at $corner:\n$output"
+        }
+        set work [file dirname [lindex $parameters 0]]
+        exec iverilog -g2012 -I $work -o $work/linearity.vvp benches/model/linearity_tb.sv \
+            model/seccds_model.sv rtl/seccds_seq.sv 2>@1
+        puts "sweeping at $corner"
+        set vref 0.9
+        set log [exec vvp -n $work/linearity.vvp +vref=$vref]
+        set sweep [linearity::read_sweep $log]
+        set channel [open build/records/linearity_$corner.txt w]
+        foreach conversion $sweep {
+            lassign $conversion level step vout
+            puts $channel [format "%.3f %.4f %.9f" $level [expr {$step * 1e3}] \
+                [expr {(($vref - $vout) / 2.4 - $step) * 1e3}]]
+        }
+        close $channel
+        foreach level {0.4 0.9 1.4} {
+            set points {}
+            set worst_200 0.0
+            set worst_300 0.0
+            foreach conversion $sweep {
+                lassign $conversion at step vout
+                if {abs($at - $level) > 1e-6} continue
+                set reading [expr {($vref - $vout) / 2.4}]
+                lappend points [list $step [expr {$vref - $vout}]]
+                set error [expr {abs($reading - $step) * 1e3}]
+                set worst_300 [expr {max($worst_300, $error)}]
+                if {abs($step) <= 0.2 + 1e-9} {
+                    set worst_200 [expr {max($worst_200, $error)}]
+                }
+            }
+            set line [linearity::fit $points]
+            append text [format "| %s | %.1f | %.5f | %+.4f | %.2f | %.4f | %.4f |\n" $corner $level \
+                [dict get $line slope] [expr {[dict get $line intercept] / 2.4 * 1e3}] \
+                [expr {[linearity::worst_deviation $points $line] * 1e6}] $worst_200 $worst_300]
+        }
+    }
+    append text "\nThe offset is the line's input-referred intercept and the deviation is output-referred. The sweep's readings are in build/records/linearity_CORNER.txt (level, step in mV, input-referred error in mV), which the datasheet's plots read.\n"
+    write_record linearity "Linearity from the model" $text
+}
+
+if {[llength $argv] != 1 || [lindex $argv 0] ni {crossings mismatch long_window linearity}} {
+    puts stderr "usage: records.tcl crossings|mismatch|long_window|linearity"
     exit 2
 }
 if {[catch {[lindex $argv 0]} message]} {

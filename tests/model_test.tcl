@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches model extract.tcl]
+source [file join $root benches model linearity.tcl]
 source [file join $here check.tcl]
 
 proc near {a b tolerance} {
@@ -75,6 +76,20 @@ fails "negative load" {model::capacitances [model::figures $negative]} "*negativ
 set short [join [lrange [split [matrix_log $couplings $grounds] \n] 0 end-1] \n]
 fails "missing column entry" {model::capacitances [model::figures $short]} "*no 'cap_n3_ground'*"
 
+puts "top-level loads"
+set top [model::top_loads [read_case model_top.spice] 2e-15]
+check "one switch on ref_a" {[near [dict get $top ref_a] 2e-15 1e-9]}
+check "two switches on c2_a" {[near [dict get $top c2_a] 4e-15 1e-9]}
+check "a switch and 4 fF on the summing node" {[near [dict get $top s] 6e-15 1e-9]}
+check "a switch on a continued line" {[near [dict get $top pin_a] 2e-15 1e-9]}
+check "0.01 pF read in picofarads" {[near [dict get $top n3] 10e-15 1e-9]}
+check "nothing on ref_b" {[dict get $top ref_b] == 0.0}
+set loaded [model::with_top_loads [dict create cpa 1e-15 cpa2 0 cpb 0 cpb2 0 cs 0] $top]
+check "island a's load grows by ref_a's" {[near [dict get $loaded cpa] 3e-15 1e-9]}
+check "C2's plate load grows by c2_a's" {[near [dict get $loaded cpa2] 4e-15 1e-9]}
+fails "no core" {model::top_loads "* nothing" 2e-15} "*no seccds_core*"
+fails "unread capacitor" {model::top_loads [string map {4f 4q} [read_case model_top.spice]] 2e-15} "*unread capacitor*"
+
 puts "loops"
 set loops [model::loops [model::figures "ota_a0_db = 80\nota_ugf_hz = 4e5\nphi3_ugf_hz = 1e5"]]
 check "OTA gain from 80 dB" {[near [dict get $loops ota_gain] 1e4 1e-9]}
@@ -109,5 +124,26 @@ set define [model::parameter_define $parameters]
 check "C3 passed on" {[string first ".C3(7.5e-13)" $define] >= 0}
 check "every parameter passed on" {[llength [regexp -all -inline {\.[A-Z0-9_]+\(} $define]] == 19}
 fails "unmeasured parameter" {model::parameter_define [dict remove $parameters t_start]} "*t_start*"
+
+puts "linearity"
+set sweep [linearity::read_sweep "conversion 0.400 -1.0000 0.902400000\nconversion 0.400 +2.0000 0.895200000\nconversions = 2"]
+check "step read in volts" {[near [lindex $sweep 0 1] -1e-3 1e-9]}
+check "reading kept" {[near [lindex $sweep 1 2] 0.8952 1e-9]}
+fails "unfinished sweep" {linearity::read_sweep "conversion 0.400 -1.0000 0.902400000"} "*did not finish*"
+fails "missing conversion" {linearity::read_sweep "conversion 0.400 -1.0000 0.9024\nconversions = 2"} "*printed 1*"
+fails "garbled reading" {linearity::read_sweep "conversion 0.400 -1.0000 0.90x\nconversions = 1"} "*unparsed*"
+set line [linearity::fit {{-0.2 -0.4798} {0.0 0.0002} {0.2 0.4802}}]
+check "slope of a known line" {[near [dict get $line slope] 2.4 1e-9]}
+check "intercept of a known line" {[near [dict get $line intercept] 0.0002 1e-9]}
+set bent {{-0.2 -0.4} {-0.1 -0.2} {0.0 0.001} {0.1 0.2} {0.2 0.4}}
+set bent_line [linearity::fit $bent]
+check "one raised point moves the intercept by a fifth" {[near [dict get $bent_line intercept] 0.0002 1e-9]}
+check "its deviation is four fifths of the bump" {[near [linearity::worst_deviation $bent $bent_line] 0.0008 1e-9]}
+set bumps_first {{-0.1 -0.098} {0.0 0.0} {0.1 0.1005}}
+set bumps_last {{-0.1 -0.0995} {0.0 0.0} {0.1 0.102}}
+set flat [dict create slope 1.0 intercept 0.0]
+check "largest deviation first in the list" {[near [linearity::worst_deviation $bumps_first $flat] 0.002 1e-9]}
+check "largest deviation last in the list" {[near [linearity::worst_deviation $bumps_last $flat] 0.002 1e-9]}
+fails "one point is no line" {linearity::fit {{0.1 0.2}}} "*two points*"
 
 finish

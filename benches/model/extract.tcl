@@ -71,6 +71,56 @@ proc model::capacitances {figures} {
     return $result
 }
 
+# Loads that the top level adds to the array's nodes
+# Every switch terminal and capacitor to VSS on a node of the array inside
+# seccds_core is counted, each switch terminal with the open switch's load.
+proc model::top_loads {text terminal} {
+    if {![regexp -nocase {\.subckt\s+seccds_core\s.*?\.ends} $text core]} {
+        error "no seccds_core in the top level"
+    }
+    set core [string map [list "\n+" " "] $core]
+    if {![regexp -nocase -line {^xcaps\s+(.*)\s+seccds_caps\s*$} $core -> nodes]} {
+        error "seccds_core has no seccds_caps instance"
+    }
+    variable ports
+    set net_port {}
+    foreach port $ports net [lrange $nodes 0 7] {
+        dict set net_port [string tolower $net] $port
+    }
+    set loads {}
+    foreach port $ports { dict set loads $port 0.0 }
+    foreach line [split $core \n] {
+        set fields [string tolower $line]
+        set nets {}
+        set value 0.0
+        if {[regexp {^x\S+\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+seccds_tg\s*$} $fields -> a b]} {
+            set nets [list $a $b]
+            set value $terminal
+        } elseif {[regexp {^c\S+\s+(\S+)\s+vss\s+(\S+)\s*$} $fields -> net text_value]} {
+            if {![regexp {^([0-9.]+(?:e-?[0-9]+)?)(f|p)?$} $text_value -> number unit]} {
+                error "unread capacitor value $text_value on $net"
+            }
+            set nets [list $net]
+            set value [expr {$number * ($unit eq "f" ? 1e-15 : ($unit eq "p" ? 1e-12 : 1.0))}]
+        }
+        foreach net $nets {
+            if {[dict exists $net_port $net]} {
+                set port [dict get $net_port $net]
+                dict set loads $port [expr {[dict get $loads $port] + $value}]
+            }
+        }
+    }
+    return $loads
+}
+
+# Add the top level's loads to the array's island and summing-node loads
+proc model::with_top_loads {array loads} {
+    foreach {name port} {cpa ref_a cpa2 c2_a cpb ref_b cpb2 c2_b cs s} {
+        dict set array $name [expr {[dict get $array $name] + [dict get $loads $port]}]
+    }
+    return $array
+}
+
 # OTA gain from the autozero loop, which is at unity feedback, and the closed-loop
 # time constants of the phi3 and autozero loops, from the stability bench
 # The phi3 loop's own gain at 1 Hz is not used, because its bench holds the summing

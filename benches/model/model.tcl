@@ -48,6 +48,15 @@ proc main {} {
 
     # Characterise the blocks
     set parameters [model::capacitances [model::figures [simulate caps benches/model/caps.sp]]]
+    set terminal [dict get [model::pick [model::figures [simulate switch benches/model/switch.sp]] \
+        switch_terminal] switch_terminal]
+    set channel [open [file join $root ip seccds.spice]]
+    set loads [model::top_loads [read $channel] $terminal]
+    close $channel
+    dict for {port load} $loads {
+        puts [format "top-level load on %-6s %.4g F" $port $load]
+    }
+    set parameters [model::with_top_loads $parameters $loads]
     set parameters [dict merge $parameters [model::loops [model::figures [simulate stab benches/stab.sp]]]]
     dict set parameters vos_left \
         [model::offset_left [model::figures [simulate inject benches/inject.sp]] [dict get $parameters c3]]

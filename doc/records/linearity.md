@@ -1,0 +1,19 @@
+# Linearity from the model
+
+Written by benches/records.tcl (make linearity) from benches/records.toml. Do not edit.
+
+The real-number model converts dV from -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V, driven by the sequencer's RTL. At each corner its parameters come from the model bench's block simulations (extracted OTA, bias and switches, schematic buffer and capacitor array). The reading is (VREF - VOUT)/2.4 at VALID's falling edge. Note that the model does not limit VOUT, so steps beyond +-200 mV, where VOUT leaves 0.42 to 1.38 V, show the ideal line.
+
+| Corner | Level (V) | Gain | Offset (mV) | Deviation from the line (uV) | Worst error, +-200 mV (mV) | Worst error, +-300 mV (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.4 | 2.40001 | -0.0219 | 0.00 | 0.0227 | 0.0230 |
+| tt | 0.9 | 2.40001 | -0.0219 | 0.00 | 0.0227 | 0.0230 |
+| tt | 1.4 | 2.40001 | -0.0219 | 0.00 | 0.0227 | 0.0230 |
+| ss_cold | 0.4 | 2.39996 | -0.0269 | 0.00 | 0.0305 | 0.0323 |
+| ss_cold | 0.9 | 2.39996 | -0.0269 | 0.00 | 0.0305 | 0.0323 |
+| ss_cold | 1.4 | 2.39996 | -0.0269 | 0.00 | 0.0305 | 0.0323 |
+| ff_hot | 0.4 | 2.39986 | -0.0130 | 0.00 | 0.0243 | 0.0299 |
+| ff_hot | 0.9 | 2.39986 | -0.0130 | 0.00 | 0.0243 | 0.0299 |
+| ff_hot | 1.4 | 2.39986 | -0.0130 | 0.00 | 0.0243 | 0.0299 |
+
+The offset is the line's input-referred intercept and the deviation is output-referred. The sweep's readings are in build/records/linearity_CORNER.txt (level, step in mV, input-referred error in mV), which the datasheet's plots read.
