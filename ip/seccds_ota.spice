@@ -36,7 +36,8 @@ xload_2 out1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 
 
 * second stage, seven load units for 3.5 uA
 * The load unit at the same current density keeps the systematic offset near zero.
-* The 3.5 uA puts the output pole above the crossover with the 11 pF of the autozero phases.
+* The 3.5 uA keeps the output pole above the crossover with the 11 pF of the autozero phases
+* and the 4 pF band limit.
 xdrive_1 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrive_2 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdrive_3 OUT out1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,11 +56,17 @@ xsink_6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xsink_7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
-* 41.8 um square, 3.5 pF, puts the unity-gain frequency near 0.4 MHz with the pair's gm
+* 59.2 um square, 7 pF, halves the first stage's sampled noise against 3.5 pF.
 * The metal3 plate (c1) goes on OUT, where its substrate capacitance is harmless.
-* 60 um of 0.35 um high_po, about 60 kohm, puts the zero near 0.75 MHz in the left half-plane.
+* 30 um of 0.35 um high_po, about 30 kohm, keeps the zero near 0.75 MHz in the left half-plane with 7 pF.
 * A much larger resistor pulls the crossover up under the 0.75 pF of the transfer phase and costs margin there.
-xzero out1 zero VSS sky130_fd_pr__res_high_po_0p35 l=60
-xmiller zero OUT sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
+xzero out1 zero VSS sky130_fd_pr__res_high_po_0p35 l=30
+xmiller zero OUT sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2
+
+* output band limit
+* 44.7 um square, 4 pF on OUT, band-limits the second stage's and the zero resistor's noise
+* above the autozero loop's crossover, which the 0.75 pF summing node alone did not.
+* The metal3 plate (c1) goes on VSS, so its substrate capacitance sits on ground.
+xband OUT VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 .ends seccds_ota

@@ -6,9 +6,10 @@ set nfet_l 4
 set pfet_w 8
 set pfet_l 4
 set filter_l 100
-set zero_l 60
-set miller_side 41.8
+set zero_l 30
+set miller_side 59.2
 set cfilter_side 44.7
+set band_side 44.7
 
 # routing pitches and gaps (um)
 set track_pitch 1.0
@@ -370,6 +371,16 @@ move n [um [expr {$cap_y - $fy1}]]
 select clear
 set cfilter_plate_right [expr {$cfilter_left + $fx2 - $fx1 - 0.4}]
 
+# Place the band-limiting capacitor beside the filter capacitor.
+lassign [place sky130_fd_pr__cap_mim_m3_1 xband 0 0 N w $band_side l $band_side \
+    wmax $band_side lmax $band_side] bx1 by1 bx2 by2
+set band_left [expr {$cfilter_left - 2.0 * $fx1 + $cap_gap}]
+select cell xband
+move e [um [expr {$band_left - $bx1}]]
+move n [um [expr {$cap_y - $by1}]]
+select clear
+set band_plate_right [expr {$band_left + $bx2 - $bx1 - 0.4}]
+
 # supply lines
 puts "seccds_ota: supplies"
 set spine_x [expr {$stack_x - 1.0}]
@@ -431,9 +442,11 @@ rect metal2 [expr {$ib_x - $half}] $y [expr {$ib_x + $half}] $track_y(a,IB)
 trunk_landing a IB $ib_x
 
 # Run NBIAS from the last filter segment's right end past the rows, then on
-# metal4 into the filter capacitor's top plate from below.
+# metal4 into the filter capacitor's top plate from below. The climb stays
+# 2.5 um under the capacitors, because it lies below the filter capacitor,
+# whose MIM layer must clear unrelated metal3 by 1.34 um.
 set y $segment_y([segment_index xfilter_5])
-set nbias_top [expr {$cap_y - 1.5}]
+set nbias_top [expr {$cap_y - 2.5}]
 via1 $nbias_x $y
 rect metal2 [expr {$nbias_x - $half}] $y [expr {$nbias_x + $half}] $nbias_top
 trunk_landing a NBIAS $nbias_x
@@ -450,6 +463,25 @@ via1 $vss_x $vss_y
 rect metal2 [expr {$vss_x - $half}] $vss_y [expr {$vss_x + $half}] [expr {$cap_y - 1.0}]
 via2 $vss_x [expr {$cap_y - 1.0}]
 rect metal3 [expr {$vss_x - 0.5}] [expr {$cap_y - 1.0}] [expr {$vss_x + 0.5}] [expr {$cap_y + 1.0}]
+
+# Carry the same VSS line on to the band-limiting capacitor's bottom plate.
+set band_vss_x [expr {$band_left + 3.0}]
+rect metal1 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.15}] [expr {$band_vss_x + 0.2}] [expr {$vss_y + 0.15}]
+via1 $band_vss_x $vss_y
+rect metal2 [expr {$band_vss_x - $half}] $vss_y [expr {$band_vss_x + $half}] [expr {$cap_y - 1.0}]
+via2 $band_vss_x [expr {$cap_y - 1.0}]
+rect metal3 [expr {$band_vss_x - 0.5}] [expr {$cap_y - 1.0}] [expr {$band_vss_x + 0.5}] [expr {$cap_y + 1.0}]
+
+# Climb from the OUT trunk to metal4 and run into the band-limiting capacitor's
+# top plate from below, under the NBIAS run.
+set out_top [expr {$cap_y - 4.0}]
+rect metal2 [expr {$out_x - $half}] $track_y(b,OUT) [expr {$out_x + $half}] $out_top
+via2 $out_x $out_top
+rect metal3 [expr {$out_x - 0.2}] $out_top [expr {$out_x + 0.2}] [expr {$out_top + 0.7}]
+via3 $out_x [expr {$out_top + 0.7}]
+set band_entry_x [expr {$band_plate_right - 2.0}]
+rect metal4 [expr {$out_x - 0.2}] [expr {$out_top + 0.45}] [expr {$band_entry_x + 0.25}] [expr {$out_top + 0.95}]
+rect metal4 [expr {$band_entry_x - 0.25}] [expr {$out_top + 0.45}] [expr {$band_entry_x + 0.25}] [expr {$cap_y + 2.0}]
 
 # channel tracks, each from its first to its last landing
 puts "seccds_ota: tracks"
