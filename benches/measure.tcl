@@ -119,6 +119,7 @@ proc measure::conversions {table count half_clock} {
             start [lindex $starts $k] end $end_phi3 \
             va $va vb $vb dv [expr {$vb - $va}] \
             vadc [at $table vadc $sample_time] vref [at $table vref $sample_time] \
+            vout [at $table vout [lindex $valid $k]] \
             vout_tail [lmap back {1.02 0.52 0.02} {at $table vout [expr {[lindex $valid $k] - $back * $half_clock}]}]]
     }
     return $result
@@ -159,6 +160,13 @@ proc measure::error_mv {sample} {
 proc measure::reading_mv {sample} {
     variable gain_nominal
     return [expr {([dict get $sample vadc] - [dict get $sample vref]) / -$gain_nominal * 1e3}]
+}
+
+# Reading of one conversion at VOUT itself as VALID falls, in mV, without the ADC
+# switch's own charge
+proc measure::output_reading_mv {sample} {
+    variable gain_nominal
+    return [expr {([dict get $sample vout] - [dict get $sample vref]) / -$gain_nominal * 1e3}]
 }
 
 # Settling of one conversion, input-referred in mV

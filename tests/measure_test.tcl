@@ -17,7 +17,7 @@ proc near {a b tolerance} {
 # tail the output's distance from its final value when phi3 starts (V), and tau
 # the time constant of that tail (s).
 proc synthetic {case_list args} {
-    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6}
+    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 adc_offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6}
     array set option $args
     set half $cases::half_clock
     set vref 0.9
@@ -56,7 +56,7 @@ proc synthetic {case_list args} {
         } elseif {$h >= 25 && $h < 99} {
             set output $target
         }
-        set vadc [expr {$h >= 22 && $h < 99 ? $target : $vref}]
+        set vadc [expr {$h >= 22 && $h < 99 ? $target + $option(adc_offset) : $vref}]
         set drive [expr {$h >= 8 && $h < 9 ? $option(drive_peak) : $vin}]
         set charge [expr {$option(supply) * $t}]
         lappend rows [list $t $phi1a $phi1a_bot $phi1b_bot $phi3 $valid $vin $vadc $vref $output $drive $charge]
@@ -79,6 +79,13 @@ check "pin step read from the pin" {[near [dict get [lindex $samples 0] dv] 0.01
 check "gain of a known 2.424" {[near [lindex [measure::gains $pair $samples] 0] 2.424 1e-9]}
 check "error of a 1% gain excess is 0.1 mV at 10 mV" {[near [measure::error_mv [lindex $samples 0]] 0.1 1e-6]}
 check "reading in mV" {[near [measure::reading_mv [lindex $samples 0]] 10.1 1e-6]}
+check "reading at VOUT in mV" {[near [measure::output_reading_mv [lindex $samples 0]] 10.1 1e-6]}
+set offset_pair [measure::conversions [synthetic $pair offset -2.4e-3] 2 $cases::half_clock]
+check "an output 2.4 mV low reads 1 mV more at VOUT" {[near [measure::output_reading_mv [lindex $offset_pair 0]] 11.0 1e-6]}
+check "and 1 mV more at the ADC" {[near [measure::reading_mv [lindex $offset_pair 0]] 11.0 1e-6]}
+set adc_charge [measure::conversions [synthetic $pair adc_offset -2.4e-3] 2 $cases::half_clock]
+check "charge on the ADC sample moves the ADC reading" {[near [measure::reading_mv [lindex $adc_charge 0]] 11.0 1e-6]}
+check "and leaves the reading at VOUT" {[near [measure::output_reading_mv [lindex $adc_charge 0]] 10.0 1e-6]}
 check "supply current from the charge slope" {[near [measure::supply_ua $table [lindex $samples 0]] 17.0 1e-6]}
 check "settled output reads no settling" {[near [measure::settle_mv [lindex $samples 0]] 0.0 1e-9]}
 

@@ -9,12 +9,12 @@ rreference reference vref 200
 vpin pin 0 {vref}
 rtissue pin vin 2k
 
-* EN low, then high at 200 us; phi1a toggles at the clock rate from 700 us
+* EN low, then high at 200 us; phi1a rises at 700 us and falls at 725 us
 venable enable 0 pwl(0 0 200u 0 200.05u {vdd})
 renable enable en 1k
 vlow low 0 0
 vhigh high 0 {vdd}
-vtoggle toggle 0 pulse(0 {vdd} 700u 50n 50n 24.95u 50u)
+vtoggle toggle 0 pwl(0 0 700u 0 700.05u {vdd} 725u {vdd} 725.05u 0)
 rphi1a toggle phi1a 200
 rphi1a_bot low phi1a_bot 200
 rphi1b low phi1b 200
@@ -35,7 +35,7 @@ xdut vdd_ip vdd_ip vdd_ip vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b ph
 .include benches/cells.inc
 
 .save i(vsense) i(vsense_switch) v(ota_out) v(vout) v(vref)
-.tran 0.5u 900u
+.tran 0.5u 760u
 
 .control
 set num_threads=1
@@ -44,20 +44,17 @@ run
 * Each measure starts at -1 so that a failed one is caught instead of reused.
 let disabled_a = -1
 let enabled_a = -1
-let toggled_a = -1
 let switch_enabled_a = -1
-let switch_toggled_a = -1
 let ota_final = -1
 let vout_final = -1
 let vref_final = -1
 meas tran disabled_a avg i(vsense) from=100u to=200u
 meas tran enabled_a avg i(vsense) from=500u to=700u
 meas tran switch_enabled_a avg i(vsense_switch) from=500u to=700u
-meas tran switch_toggled_a avg i(vsense_switch) from=700u to=900u
 meas tran ota_final avg v(ota_out) from=600u to=700u
 meas tran vout_final avg v(vout) from=600u to=700u
 meas tran vref_final avg v(vref) from=600u to=700u
-if disabled_a = -1 or enabled_a = -1 or switch_enabled_a = -1 or switch_toggled_a = -1
+if disabled_a = -1 or enabled_a = -1 or switch_enabled_a = -1
   echo "error: a supply current was not measured"
   quit 1
 end
@@ -66,19 +63,28 @@ if ota_final = -1 or vout_final = -1 or vref_final = -1
   quit 1
 end
 
-* start-up: the last time the OTA output is 1 mV from its final level
+* start-up: the last time before phi1a toggles that the OTA output is 1 mV from its
+* final level
 let start_error = abs(v(ota_out) - ota_final)
 let start_s = -1
-meas tran start_s when start_error=1m fall=last
+meas tran start_s when start_error=1m fall=last from=200u to=700u
 if start_s = -1
   echo "error: the OTA output never came within 1 mV of its final level"
   quit 1
 end
 
-* one phi1a edge moves the charge of one gate and its inverter, two edges a clock
+* A falling control edge recharges its inverter's output from the supply, and a
+* rising one draws nothing from it, so half the charge of one falling edge above
+* the enabled current is each edge's share.
+let edge_c = -1
+meas tran edge_c integ i(vsense_switch) from=725u to=727u
+if edge_c = -1
+  echo "error: the switch charge was not measured"
+  quit 1
+end
 let idd_disabled = abs(disabled_a)
 let idd_enabled = abs(enabled_a)
-let q_gate = abs(switch_toggled_a - switch_enabled_a) * 50u / 2
+let q_gate = abs(edge_c - switch_enabled_a * 2u) / 2
 let vos_ota = ota_final - vref_final
 let vos_buf = vout_final - ota_final
 let t_start = start_s - 200u

@@ -33,7 +33,7 @@ proc write {path text} {
 proc gnuplot {name script} {
     global work
     set path [file join $work $name.gp]
-    write $path $script
+    write $path "set termoption noenhanced\n$script"
     exec gnuplot $path 2>@1
     puts "wrote doc/plots/$name.png"
 }
@@ -48,12 +48,14 @@ proc run_folder {bench corner} {
     return [lindex $folders 0]
 }
 
-# Collect the conv bench's conversions: pin step and signed error, in mV
-proc conversions {corner} {
+# Collect the conv bench's conversions: pin step and signed error, in mV, read
+# at the ADC or at VOUT itself
+proc conversions {corner where} {
     set points {}
     foreach line [split [slurp [file join [run_folder conv $corner] post.log]] \n] {
-        if {[regexp {pin ([-+0-9.]+) mV, reading ([-+0-9.]+) mV} $line -> pin reading]} {
-            lappend points [list $pin [expr {$reading - $pin}]]
+        if {[regexp {pin\s+([-+0-9.]+) mV, reading\s+([-+0-9.]+) mV, at VOUT\s+([-+0-9.]+) mV} \
+                $line -> pin adc vout]} {
+            lappend points [list $pin [expr {[set $where] - $pin}]]
         }
     }
     if {[llength $points] != 24} {
@@ -67,14 +69,16 @@ set plot ""
 set data {}
 foreach corner $corners {
     set path [file join $work error_$corner.dat]
-    write $path [join [lmap point [conversions $corner] {join $point " "}] \n]\n
+    write $path [join [lmap point [conversions $corner adc] {join $point " "}] \n]\n
+    write [file join $work vout_error_$corner.dat] \
+        [join [lmap point [conversions $corner vout] {join $point " "}] \n]\n
     lappend data "'$path' using 1:2 with points pt 7 ps 1.2 lc rgb '[dict get $colours $corner]' title '$corner'"
 }
 gnuplot error_vs_dv "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out error_vs_dv.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Error of the extracted circuit, conv bench, 24 conversions a corner'
+set title 'Error at the ADC sample, extracted circuit, conv bench, 24 conversions a corner'
 set grid
 set key top left
 set xrange \[-220:220\]
@@ -142,13 +146,13 @@ foreach corner $corners {
     }
     set colour [dict get $colours $corner]
     lappend data "'< awk \"\\\$1 == 0.900\" $path' using 2:3 with lines lw 2 lc rgb '$colour' title 'model, $corner'"
-    lappend data "'[file join $work error_$corner.dat]' using 1:2 with points pt 6 ps 1.3 lc rgb '$colour' title 'transistors, $corner'"
+    lappend data "'[file join $work vout_error_$corner.dat]' using 1:2 with points pt 6 ps 1.3 lc rgb '$colour' title 'transistors, $corner'"
 }
 gnuplot model_vs_transistors "set terminal pngcairo size 640,420 font ',10'
 set output '[file join $out model_vs_transistors.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Real-number model (lines, from 0.9 V) against the extracted circuit (points)'
+set title 'Error at VOUT: model (lines, from 0.9 V) and extracted circuit (points)'
 set grid
 set key outside right
 set xrange \[-220:220\]
