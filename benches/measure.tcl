@@ -119,7 +119,6 @@ proc measure::conversions {table count half_clock} {
             start [lindex $starts $k] end $end_phi3 \
             va $va vb $vb dv [expr {$vb - $va}] \
             vadc [at $table vadc $sample_time] vref [at $table vref $sample_time] \
-            vout [at $table vout [lindex $valid $k]] \
             vout_tail [lmap back {1.02 0.52 0.02} {at $table vout [expr {[lindex $valid $k] - $back * $half_clock}]}]]
     }
     return $result
@@ -162,11 +161,13 @@ proc measure::reading_mv {sample} {
     return [expr {([dict get $sample vadc] - [dict get $sample vref]) / -$gain_nominal * 1e3}]
 }
 
-# Reading of one conversion at VOUT itself as VALID falls, in mV, without the ADC
-# switch's own charge
+# Reading of one conversion at VOUT itself, in mV, from the last settling sample
+# just before VALID falls, so that neither the ADC switch's charge nor its kick on
+# VOUT as it opens is in it
 proc measure::output_reading_mv {sample} {
     variable gain_nominal
-    return [expr {([dict get $sample vout] - [dict get $sample vref]) / -$gain_nominal * 1e3}]
+    set vout [lindex [dict get $sample vout_tail] end]
+    return [expr {($vout - [dict get $sample vref]) / -$gain_nominal * 1e3}]
 }
 
 # Settling of one conversion, input-referred in mV

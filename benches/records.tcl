@@ -123,7 +123,7 @@ proc linearity {} {
             error "the model bench left no parameters at $corner:\n$output"
         }
         set work [file dirname [lindex $parameters 0]]
-        exec iverilog -g2012 -I $work -o $work/linearity.vvp benches/model/linearity_tb.sv \
+        exec iverilog -g2012 -I $work -I benches/model -o $work/linearity.vvp benches/model/linearity_tb.sv \
             model/seccds_model.sv rtl/seccds_seq.sv 2>@1
         puts "sweeping at $corner"
         set vref 0.9

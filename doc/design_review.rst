@@ -165,14 +165,20 @@ Findings of the review of the first landing
      - misses the noise stretch row
      - The noise bench prints each network's largest devices. The OTA's bias diode
        and the bias generator's pfets led, so the OTA's nfet bias gates are filtered
-       by 500 kohm and 4 pF. The OTA's input pair, output stage and zero resistor over
-       the loop bandwidth remain, and the row is still missed.
+       by 500 kohm and 4 pF. Then the OTA's second stage and zero resistor, frozen onto
+       C3 over about 10 MHz, and its input pair, sampled four times, led. The Miller
+       capacitor is now 7 pF with 30 kohm and 4 pF band-limits the OTA's output, which
+       brings the estimate to 231 uVrms at ff_hot. Three recorded tries and
+       the derivation in doc/failures.md show 100 uVrms out of reach within 25 uA, so
+       the stretch row stays missed.
      - noise bench at every corner (stretch row)
    * - V4
      - The settling figure read a 1 mV, 1 ms tail as 0.01 mV.
      - weakens settling
-     - The figure extrapolates three samples a half clock apart as a geometric series,
-       and sees time constants up to 1.2 ms in full.
+     - The figure extrapolates three samples a quarter clock apart in the second half
+       of VALID as a geometric series, and sees time constants up to 0.6 ms in full.
+       The samples end when the ADC takes VOUT, so neither the ADC load's connection
+       nor its switch's kick lies between them.
      - settling row, tests/measure_test.tcl with known exponentials
    * - V5
      - benches/stab.sp carried its own copy of the switch network.

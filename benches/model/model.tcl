@@ -73,9 +73,9 @@ proc main {} {
     set table [measure::read_table [file join $folder transistors conversions.dat]]
     set sample [lindex [measure::conversions $table 1 $cases::half_clock] 0]
     measure::check_stimulus $table $case_list [list $sample]
-    set valid_fall [lindex [measure::edges $table valid fall] 0]
-    set transistor_vout [measure::at $table vout $valid_fall]
-    set vref [measure::at $table vref $valid_fall]
+    # VOUT just before VALID falls, as the ADC switch's kick on it begins at the edge
+    set transistor_vout [lindex [dict get $sample vout_tail] end]
+    set vref [dict get $sample vref]
     set window $cases::window
 
     # Run the model on the same pin levels
@@ -86,7 +86,7 @@ proc main {} {
     puts $channel [model::parameter_define $parameters]
     close $channel
     puts "compiling the model"
-    exec iverilog -g2012 -I $work -o [file join $work model.vvp] \
+    exec iverilog -g2012 -I $work -I [file join $root benches model] -o [file join $work model.vvp] \
         [file join $root benches model model_tb.sv] [file join $root model seccds_model.sv] \
         [file join $root rtl seccds_seq.sv] 2>@1
     puts "running the model"

@@ -33,7 +33,7 @@ proc write {path text} {
 proc gnuplot {name script} {
     global work
     set path [file join $work $name.gp]
-    write $path "set termoption noenhanced\n$script"
+    write $path [string map {"set terminal pngcairo" "set terminal pngcairo noenhanced"} $script]
     exec gnuplot $path 2>@1
     puts "wrote doc/plots/$name.png"
 }

@@ -24,50 +24,53 @@ The islands' loads would change the gain. C2's metal3 plate sits on island b, wh
 | Cell | File | Content | View |
 |---|---|---|---|
 | seccds_bias | ip/seccds_bias.spice | weak-inversion beta multiplier with a res_high_po resistor, start-up, EN power-down, 0.5 uA to the OTA and to the buffer | drawn, layout/seccds_bias.tcl |
-| seccds_ota | ip/seccds_ota.spice | two-stage Miller OTA, NMOS input pair, pfet_01v8_lvt loads, MIM Miller capacitor, RC filter on the nfet bias gates | drawn, layout/seccds_ota.tcl |
+| seccds_ota | ip/seccds_ota.spice | two-stage Miller OTA, NMOS input pair, pfet_01v8_lvt loads, 7 pF MIM Miller capacitor, 4 pF MIM band limit on the output, RC filter on the nfet bias gates | drawn, layout/seccds_ota.tcl |
 | seccds_tg | ip/seccds_tg.spice | transmission gate with its own inverter, one geometry for all 16 positions | drawn, layout/seccds_tg.tcl |
 | seccds_buf | ip/seccds_buf.spice | unity-gain two-stage buffer with complementary lvt input pairs, for the 4 pF ADC load | schematic |
 | seccds_caps | ip/seccds_caps.spice | C1a, C1b, C2 and C3 in 0.375 pF cap_mim_m3_1 units, with their metal3 plate loads | schematic |
 | seccds, seccds_core | ip/seccds.spice | top level and switch network; the core has the loop nodes and each block's supply on ports for the benches | schematic |
-| seccds_seq | rtl/seccds_seq.sv | phase sequencer, run in ngspice through d_cosim by rtl/seccds_seq_cosim.sv | RTL |
+| seccds_seq | rtl/seccds_seq.sv | phase sequencer, run in ngspice through d_cosim by rtl/seccds_seq_cosim.sv | RTL, routed by flow/seccds_seq.tcl |
+| seccds_model | model/seccds_model.sv | real-number model of the IP for chip simulation | SystemVerilog |
 
 The drawn blocks are Magic scripts that place the kit's device generators. The OTA's input pair is common-centroid, its load, driver and current-source units are interdigitated in rows with dummies at the ends, and its resistor segments lie side by side between dummies. The bias's 1:8 nfet array is a 3x3 array around its reference unit, its pfet mirror is interdigitated, and its resistor segments lie between dummies. `make layout` writes their GDS to build/layout, and doc/plots/layout_png.py draws the pictures below.
 
-| seccds_ota (105.8 x 90.0 um) | seccds_bias (66.8 x 125.7 um) | seccds_tg (4.1 x 5.7 um) |
+| seccds_ota (166.4 x 104.5 um) | seccds_bias (66.8 x 125.7 um) | seccds_tg (4.1 x 5.7 um) |
 |---|---|---|
 | ![OTA](doc/plots/seccds_ota.png) | ![bias](doc/plots/seccds_bias.png) | ![switch](doc/plots/seccds_tg.png) |
 
 ## Results
 
-Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`). The OTA, the bias and every switch are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. signoff marks a row "on the schematic" while any block of the run is still a schematic. The error row holds 10 mismatch seeds at each corner. The run ended SIGNOFF OPEN, and each unmet row is on the pending list.
+Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`). The OTA, the bias and every switch are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. signoff marks a row "on the schematic" while any block of the run is still a schematic. The error row holds 10 mismatch seeds at each corner. Every configuration ended SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3988 | V/V | ss_cold | 2.3988 | 2.3998 | met on the schematic |
-| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.33034 | mV | ff_hot sample 5 | 1.6675e-05 | 0.33034 | met on the schematic |
-| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.095455 | mV | ff_hot | 1.6588e-08 | 0.095455 | met on the schematic |
-| Input-referred error at every corner, without mismatch | at most 0.5 | 0.18734 | mV | ff_hot | 0.00077733 | 0.18734 | met on the schematic (stretch) |
-| Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 99.997 | mV | tt | 99.997 | 99.997 | met on the schematic |
-| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 99.949 | mV | ss_cold | 99.949 | 100.05 | met on the schematic |
-| OTA phase margin in the phi3 feedback configuration | at least 60 | 91.143 | deg | ff_hot | 91.143 | 116.95 | met on the schematic |
-| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 65.071 | deg | ff_hot | 65.071 | 81.796 | met on the schematic |
+| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3987 | V/V | ss_cold | 2.3987 | 2.3996 | met on the schematic |
+| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.3112 | mV | ff_hot sample 5 | 3.9388e-05 | 0.3112 | met on the schematic |
+| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.1662 | mV | tt | 1.068e-07 | 0.1662 | met on the schematic |
+| Input-referred error at every corner, without mismatch | at most 0.5 | 0.25422 | mV | ff_hot | 0.00011638 | 0.25422 | met on the schematic (stretch) |
+| Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 100.01 | mV | tt | 100.01 | 100.01 | met on the schematic |
+| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 100.11 | mV | ff_hot | 99.949 | 100.11 | met on the schematic |
+| OTA phase margin in the phi3 feedback configuration | at least 60 | 88.662 | deg | ff_hot | 88.662 | 101.56 | met on the schematic |
+| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 66.064 | deg | ff_hot | 66.064 | 69.652 | met on the schematic |
 | Output buffer phase margin at unity gain with the 4 pF ADC load | at least 60 | 73.499 | deg | ff_hot | 73.499 | 106.79 | met on the schematic |
 | Bias current 100 us after each supply ramp, against its forced-on value | at most 5 | 0 | % | tt tramp=10u | 0 | 0 | met |
-| Supply current while converting | at most 25 | 15.438 | uA | tt | 15.438 | 15.438 | met on the schematic |
+| Supply current while converting | at most 25 | 15.437 | uA | tt | 15.437 | 15.437 | met on the schematic |
 | Supply current with EN low | at most 200 | 83.25 | nA | ff_hot | 83.25 | 83.25 | met on the schematic |
-| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 |  | mV |  |  |  | not measured |
-| Self-checking sequencer bench against the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Input-referred noise in uVrms, estimated from .noise | at most 100 | 292.69 | uV | ff_hot | 155.84 | 292.69 | missed on the schematic (stretch) |
+| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.11977 | mV | ss_cold | 0.058134 | 0.11977 | met on the schematic |
+| Self-checking sequencer bench against the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.3861 | ns | tt | 2.3861 | 2.3861 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1665 | ns | tt | 0.1665 | 0.1665 | met |
+| Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Input-referred noise in uVrms, estimated from .noise | at most 100 | 231.38 | uV | ff_hot | 150.13 | 231.38 | missed on the schematic (stretch) |
 
-The noise is an estimate from .noise of each network that a switch freezes, weighted to the input (benches/noise.sp), since ngspice has no periodic noise analysis. Its run prints each network's largest devices. The OTA's input pair and output stage over the autozero loop's bandwidth dominate, and the stretch row is missed.
+The noise is an estimate from .noise of each network that a switch freezes, weighted to the input (benches/noise.sp), since ngspice has no periodic noise analysis. The capacitors' kT/C gives about 85 uVrms, and the OTA's noise, sampled four times before the ADC takes VOUT, gives the rest. The stretch row is missed, and doc/failures.md records three tries and why 100 uVrms is out of reach within the 25 uA supply row.
 
-With EN low at ff_hot, the idle bench breaks the current down as 0.06 nA in the bias, 0.02 nA in the OTA, 0.04 nA in the buffer and the rest in the 16 switches' inverters, about 5.2 nA each.
+The settling figure at tt is inflated by the trapezoidal rule's ringing on VOUT after the ADC load connects at VALID's rise. In that conversion VOUT moves by less than 10 uV over the last 13 us before the ADC takes it.
 
-Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml), which checks DRC and LVS and holds one row on that block's extracted netlist. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds and the longest window.
+With EN low at ff_hot, the idle bench breaks the current down as 0.06 nA in the bias, 0.02 nA in the OTA, 0.04 nA in the buffer and 83.1 nA in the 16 switches' inverters, about 5.2 nA each.
+
+Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml), which checks DRC and LVS and holds one row on that block's extracted netlist. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds, the longest window and the model's linearity. doc/datasheet.md is the user's guide, with the electrical characteristics and their sources.
 
 ## Ports
 
@@ -85,12 +88,18 @@ The sequencer runs on a 20 kHz clock. Its inputs are clk, rst_n, en, trig and wi
 
 ## Use
 
-You need ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Tcl, GNU make, Magic, Netgen, KLayout, the SKY130 PDK under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
+You need ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Tcl, GNU make, Magic, Netgen, KLayout, OpenROAD and OpenSTA with OpenROAD-flow-scripts in FLOW_HOME, the SKY130 PDK under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending. gnuplot is needed only to redraw the datasheet's plots.
 
 Run one conversion of +100 mV at the typical corner:
 
 ```
 make conversion
+```
+
+Route the sequencer through the stock flow and print its slack and violations:
+
+```
+make flow
 ```
 
 Run the records outside CI (a few minutes each), which write doc/records:
@@ -99,6 +108,7 @@ Run the records outside CI (a few minutes each), which write doc/records:
 make crossings
 make mismatch
 make long-window
+make linearity
 ```
 
 Measure the charge that Saz, S3r and the ADC switch leave on their capacitors at one corner:
@@ -107,12 +117,18 @@ Measure the charge that Saz, S3r and the ADC switch leave on their capacitors at
 signoff sim signoff/seccds.toml inject --corner ss_cold
 ```
 
+Redraw the datasheet's plots from a sign-off run and the records:
+
+```
+tclsh doc/plots/plots.tcl build/signoff/seccds
+```
+
 Run the tests and the sign-off, as CI does:
 
 ```
 make test
 ```
 
-`make test` runs the measurement tests, the sequencer testbench and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail.
+`make test` runs the measurement, model, sequencer-log and flow-report tests, the sequencer bench and its reset test, and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail. The model bench characterises the blocks at the run's corner, runs the real-number model in Icarus and compares it with a whole transistor conversion. The sequencer bench drives the model through conversions and checks every reading and every phase rule, and the flow bench routes the sequencer on sky130hd and times it at the slow and fast corners with a 5% derate. Two planted faults, a capacitor ratio slip and a sequencer that overlaps the transfer with the bottom-plate switch, must each fail their row.
 
 The design review and its status are in doc/design_review.rst, and the failures met while building are in doc/failures.md.

@@ -93,3 +93,40 @@ Asking a generator for contacts on two adjacent ring sides gave mcon spacing, wi
 ## A spare gate contact was below the metal1 minimum area
 
 The l = 0.15 generator's unused bottom gate contact is smaller than the 0.083 um2 metal1 minimum. The bias script adds metal1 over it.
+
+## The model's testbench never converted
+
+The first model run waited for VALID until its time limit. Its clock rose for the first time 20 us after rst_n was released, so the sequencer's asynchronous-reset registers never saw reset and stayed unknown. The testbench clock now rises at time 0 with rst_n low, as the transistor harness's does.
+
+## The model's pin stepped before the first sample
+
+The model testbench stepped VIN on every falling edge of STIM, and STIM's change from unknown to 0 at reset counted as one, so C1a sampled the post-pulse level and the reading was VREF. The pin now steps only on a STIM falling edge while BUSY is high.
+
+## The model's gain was 0.12% low
+
+With the loads of the capacitor array alone, the model read 2.3974 against the transistors' 2.3998 at tt. The switch terminals and wires that the top level puts on c2_a, the islands and S were missing, and each fF on c2_a raises the gain by 0.027%. The model bench now reads those loads from seccds_core in ip/seccds.spice, with each switch terminal's load from an AC run of one open switch, and the model reads 2.3995.
+
+## The phi3 loop's gain at 1 Hz was 60 dB
+
+The stability bench holds the floating summing node's level through 1 Tohm, which lowers the phi3 loop's gain at 1 Hz, so the model took a loop gain of 998. The model now takes the OTA's gain from the autozero loop, which is at unity feedback, and forms the phi3 loop gain with the feedback factor of its own capacitors.
+
+## The flow's figures were not read
+
+The flow script printed `flow.setup_slack_ns = 2.3861`, and the sign-off found no figure, since a command bench prints names without the bench's prefix. The script now prints `setup_slack_ns`, `hold_slack_ns` and `violations`.
+
+## The settling figure read the ADC switch's kick
+
+In mismatch runs at ss_cold, settle_mv read up to 0.36 mV. Its three samples ended a half clock after VALID fell, so the last movement spanned the ADC switch opening, whose kick and the trapezoidal rule's ringing on VOUT (about 34 uV from one 1 us step to the next) read as a growing tail and were extrapolated 49 times. A finer time step showed the output flat within 0.1 uV for the last 48 us before VALID fell. Samples a half clock apart that end when VALID falls straddle the ADC load's connection at VALID's rise and read up to 2.7 mV. The three samples are now a quarter clock apart in the second half of VALID, and the figure reads 0.015 mV or less at ss_cold over 10 seeds. Gear integration in the conversion decks also removed the ringing but moved the stimulator's 1 mV step by 3%, past the bench's own 2% check, so it was not kept. With the slower OTA that followed, the ringing after the ADC load connects lasts about 25 us at tt and reaches the first sample, so one conversion there reads 0.166 mV while VOUT moves by less than 10 uV over the last 13 us. The figure is left as an upper bound.
+
+## The noise stretch row stays missed
+
+The noise estimate read 292.7 uVrms at ff_hot against the 100 uVrms stretch row. A study of each network's spectrum at ff_hot found the OTA's second stage and zero resistor frozen onto the 0.75 pF of C3's reset, with an equivalent noise bandwidth near 10 MHz, and the input pair's thermal and flicker noise sampled four times before the ADC takes VOUT. Three changes were tried in scratch copies of the schematics:
+
+| Try | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| none | as drawn before | 239.2 | 156.3 | 297.7 |
+| 1 | Miller capacitor 3.5 to 7 pF, zero resistor 60 to 30 kohm | 211.1 | 149.5 | 252.5 |
+| 2 | try 1 and 4 pF from the OTA output to VSS | 205.4 | 150.9 | 234.8 |
+| 3 | try 2, Miller capacitor 10.5 pF with 20 kohm, source degeneration of the bias, tail and sinks, 8 pF bias filter, input pair 4/8, buffer Miller capacitor 2 pF | 156.4 | 121.5 | 176.3 |
+
+Figures are uVrms from schematic runs of the noise bench. No try broke a row. Try 3 doubles the OTA's area and slows the phi3 loop 3.6 times at ss_cold. Try 2 was drawn and reads 203 and 231 uVrms at tt and ff_hot with the extracted OTA. 100 uVrms is out of reach with this architecture within the 25 uA supply row. The capacitors' kT/C alone gives about 85 uVrms at 70 C, which leaves 53 uVrms for every amplifier. The OTA's first stage, sampled four times with output weights of 2.4, 3.6, 1 and 7, contributes about 14 kT/Cc input-referred, so 53 uVrms needs a Miller capacitor of 23 pF or more, and keeping the loop bandwidth with it needs about 40 uA.

@@ -1,0 +1,163 @@
+# seccds charge-balance monitor
+
+seccds tells you how much charge a biphasic stimulation pulse left on the electrode's 1 uF DC-blocking capacitor. It samples the electrode node before the pulse and again after it, and presents the difference to your 12-bit ADC as
+
+VOUT = VREF - 2.4 dV,
+
+where dV is the change in the electrode node's voltage. A 1% source-to-sink mismatch at 200 nC leaves 2 mV on the capacitor, which reads as 4.8 mV below the 0.9 V reference. The OTA's offset is removed in the circuit by correlated double sampling, so you need no trim. The monitor runs from 1.62 to 1.98 V and 0 to 70 C on SKY130, and draws 15.4 uA while it converts.
+
+## Reading the output
+
+Take the ADC sample when VALID falls and compute
+
+dV = (VREF - VOUT) / 2.4.
+
+A positive dV means that the pulse left the electrode node higher than it found it. The nominal output range is 0.42 to 1.38 V, which covers dV from -200 to +200 mV around a 0.9 V reference. The reading needs no calibration. Every figure in the tables below is untrimmed.
+
+## Block diagram
+
+```
+ VIN ─ S1a ─ A ══ C1a ══ a ─┬─ S1ae ─ OTA out        A' ══ C2 ══ B'
+                            └─ S2a ── A'             A' ─ Sc2a ─ S
+ VIN ─ S1b ─ B ══ C1b ══ b ─┬─ S1be ─ VREF           B' ─ Sc2b ─ VREF
+                            └─ S2b ── B'
+ VREF ─ OTA(+)     S ─ OTA(-)      Saz: OTA out ─ S
+ OTA out ─ BUF(+)  BUF out = VOUT ─ 4 pF ADC load
+ S ══ C3 ══ N3     S3r: N3 ─ VREF       S3: N3 ─ VOUT
+ bias ─> OTA, BUF       seccds_seq ─> every switch, STIM, VALID, BUSY
+```
+
+C1a (6 pF) samples the pin before the pulse with its other plate on the autozeroed OTA's output, and C1b (6 pF) samples it after the pulse against VREF. In the transfer the pin drives both, and the two islands share charge through the floating C2 (4.5 pF). In the amplify step C2 discharges onto C3 (0.75 pF) around the OTA, and the buffer inside the same loop drives VOUT, so the OTA's and the buffer's offsets drop out. The gain is C1 C2/(C3 (C1 + 2 C2)) = 2.4.
+
+The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 16 transmission gates. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
+
+## Pins
+
+| Pin | Direction | Range | Description |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog supply |
+| VSS | ground | 0 V | |
+| VIN | input | 0.2 to 1.6 V | electrode node, through your isolation switch, which must be open while STIM is high |
+| VREF | input | 0.9 V | reference, normally the ADC's mid-scale; drive it with 200 ohm or less |
+| VOUT | output | 0.42 to 1.38 V | to the ADC's sampling capacitor (4 pF) |
+| EN | input | logic | 1 powers the bias, OTA and buffer |
+| PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | logic | switch controls from seccds_seq |
+
+| Sequencer port | Direction | Description |
+|---|---|---|
+| clk | input | 20 kHz clock |
+| rst_n | input | asynchronous reset, active low, released through a two-flop synchroniser |
+| en | input | enable, synchronous to clk; also drives the IP's EN |
+| trig | input | asynchronous; each rising edge starts one conversion |
+| window[7:0] | input | stimulation window in clocks (0 counts as 1), synchronous to clk, read when a conversion starts |
+| phi1a to phi_c2 | output | the eight switch controls, to the IP's pins of the same names |
+| stim | output | stimulation window; your stimulator fires its biphasic pulse and holds the isolation switch open while it is high |
+| valid | output | VOUT may be sampled; sample on its falling edge |
+| busy | output | a conversion is running |
+
+## Conversion timing
+
+Each rising edge of trig starts one conversion once en has been high for 4 rising clock edges. The edge is captured asynchronously, so a pulse shorter than a clock counts, and a trig held high starts only one conversion. An edge is ignored while busy is high. Controls change on both clock edges, so each gap below is half a clock (25 us). A conversion takes 13 + window clocks, 1.15 ms with a window of 10.
+
+| Step | Length (clocks) | Switches closed | Outputs |
+|---|---|---|---|
+| idle | until trig | Saz, S3r, Sc2a, Sc2b | |
+| sample before | 3 | S1a (PHI1A), S1ae (PHI1A_BOT) in the first 2 clocks, idle set | busy |
+| gap | 1/2 | idle set | busy |
+| stimulation window | window | idle set | busy, stim |
+| pin settling | 1 | idle set | busy |
+| sample after | 3 | S1b (PHI1B), S1be (PHI1B_BOT) in the first 2 clocks, idle set | busy |
+| gap | 1/2 | Saz, S3r | busy |
+| transfer | 1 | S1a and S1b (PHI2), S2a, S2b, Saz, S3r | busy |
+| gap | 1/2 | Saz, S3r | busy |
+| gap | 1/2 | none | busy |
+| amplify | 2 | S3, Sc2a, Sc2b | busy, valid in the second clock |
+| hold | 1/2 | S3, Sc2a, Sc2b | busy |
+| gap | 1/2 | Sc2a, Sc2b | busy |
+
+Your stimulator must finish its pulse within the window, and the electrode node must settle within the following clock, because C1b samples it from then on.
+
+If en falls inside the stimulation window, stim stays high until the window ends, so that a pulse is never cut in half, and the sequencer then returns to idle. If en falls anywhere else, the sequencer returns to idle at once with valid low. Note that en is sampled on rising clock edges, so an en that falls in the half clock before stim rises still lets the window run, and an en that falls while valid is high ends valid and phi3 on the same edge. Since EN also powers down the analog blocks, a valid that ends this way carries no reading.
+
+## Electrical characteristics
+
+VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The OTA, the bias and the switches are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Conditions | Source |
+|---|---|---|---|---|---|---|
+| Gain magnitude, (VOUT(-dV) - VOUT(+dV))/(2 dV) | 2.3987 | 2.3992 to 2.3995 | 2.3996 | V/V | dV of 10 to 200 mV from 0.4, 0.9 and 1.4 V | extracted layout, conv |
+| Input-referred error at the ADC sample | | 0.120 | 0.254 | mV | every conv case, nominal; max at ff_hot | extracted layout, conv |
+| Input-referred error at the ADC sample, 10 seeds | | 0.173 | 0.311 | mV | every conv case, 10 mismatch seeds a corner; max at ff_hot | extracted layout, conv |
+| Input-referred error, 100 seeds at tt | | | 0.216 | mV | +-200 mV from 0.4 and 1.4 V | extracted layout, `make mismatch` |
+| Settling at the ADC sample, input-referred | | 0.166 | 0.166 | mV | estimate, see below | extracted layout, conv |
+| Reading of +100 mV through 1.1 uF and 5 kohm | 99.949 | 100.01 | 100.11 | mV | from 0.9 V | extracted layout, func |
+| Phase margin, amplify loop | 88.7 | 89.4 | 101.6 | deg | with switch resistances and the ADC load | extracted layout, stab |
+| Phase margin, autozero loops | 66.1 | 66.7 | 69.7 | deg | worst of idle, sample and transfer | extracted layout, stab |
+| Phase margin, buffer at unity gain | 73.5 | 84.1 | 106.8 | deg | 4 pF load | schematic, stab |
+| Bias start-up error | | 0 | 0 | % | supply ramps of 10 us to 10 ms, 100 us after the ramp | extracted layout, startup |
+| Bias start-up time after EN | 14.6 | 18.5 | 28.6 | us | OTA output within 1 mV | extracted layout, model bench |
+| Supply current, converting | 11.95 | 15.44 | 19.99 | uA | average over a conversion | extracted layout, func |
+| Supply current, EN low | | | 83.3 | nA | ff_hot, 70 C | extracted layout, idle |
+| Input-referred noise | 150 | 203 | 231 | uVrms | estimate from .noise | extracted layout, noise |
+| Model against the transistors, output-referred | 0.058 | 0.058 | 0.120 | mV | +100 mV from 0.9 V | model and extracted layout, model bench |
+| Model gain | 2.39986 | 2.40001 | 2.40001 | V/V | -300 to +300 mV | model, `make linearity` |
+| Error at +-200 mV after a 255-clock window | | | 0.104 | mV | ff_hot, 70 C | extracted layout, `make long-window` |
+| Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | | RTL in Icarus, seq |
+| Sequencer setup slack, hold slack | 2.386, 0.167 | | | ns | routed on sky130hd, slow and fast Liberty corners, 5% derate, 20 kHz | routed netlist, flow |
+| Sequencer routing and antenna violations | | 0 | | | | routed layout, flow |
+
+Min and max are over tt, ss_cold and ff_hot, and Typ is the tt figure, the worst of its cases where a row has several. Where a row holds fewer corners, the conditions say so. The error rows take the reading from the ADC's own 4 pF sample, so they include the charge of the ADC's sampling switch, about 0.04 mV at tt, which the reading at VOUT itself does not have.
+
+The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 90 uV, sample after 29 uV, C2's reset 96 uV, the transfer 20 uV, C3's reset 131 uV and the amplify step 325 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
+
+The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.104 mV of error at +-200 mV at ff_hot (`make long-window`, extracted layout), so every window is within the leakage budget.
+
+With EN low, the disabled current at ff_hot and 70 C is 83.3 nA, of which the 16 switches' inverters draw 83.1 nA (about 5.2 nA each), the bias 0.06 nA, the OTA 0.02 nA and the buffer 0.04 nA (idle bench, extracted layout).
+
+## Area
+
+| Block | Size (um) | Area (um2) | Source |
+|---|---|---|---|
+| seccds_ota | 166.4 x 104.5 | 17,379 | drawn, layout/seccds_ota.tcl |
+| seccds_bias | 66.8 x 125.7 | 8,401 | drawn, layout/seccds_bias.tcl |
+| seccds_tg, 16 of them | 4.1 x 5.6 each | 370 in all | drawn, layout/seccds_tg.tcl |
+| seccds_caps | not drawn | 8,430 of MIM plate (46 units of 13.54 um) | schematic |
+| seccds_buf | not drawn | | schematic |
+
+## Plots
+
+The error of every conv conversion at the three corners (extracted layout, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone):
+
+![error against dV](plots/error_vs_dv.png)
+
+One +100 mV conversion through 1.1 uF and 5 kohm at tt (func bench, extracted layout):
+
+![one conversion](plots/conversion.png)
+
+The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mismatch`, extracted layout):
+
+![100-seed histogram](plots/mismatch_histogram.png)
+
+The real-number model against the transistors (`make linearity` for the model, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone for the transistors):
+
+![model against transistors](plots/model_vs_transistors.png)
+
+The drawn blocks (`make layout`, doc/plots/layout_png.py):
+
+| seccds_ota | seccds_bias | seccds_tg |
+|---|---|---|
+| ![OTA](plots/seccds_ota.png) | ![bias](plots/seccds_bias.png) | ![switch](plots/seccds_tg.png) |
+
+`tclsh doc/plots/plots.tcl RUN_FOLDER` redraws the first four from a sign-off run folder, doc/records/mismatch.md and `make linearity`'s sweeps, with gnuplot.
+
+## Real-number model
+
+model/seccds_model.sv models the IP for chip simulation. VIN, VREF and VOUT are real, and EN and the eight controls are logic, as on the IP. IDD is a real output with the supply current. The model follows the circuit's charge equations. C1a and C1b take their charge when PHI1A_BOT and PHI1B_BOT fall, the islands share charge when PHI2 falls (x = C1 dV/(C1 + 2 C2) + Vos, with the island loads), and in PHI3 VOUT settles with a first-order time constant towards VREF - (C2/C3)(x - Vos), reduced by the finite loop gain. It counts control states that its equations do not cover, such as PHI2 with a bottom-plate switch closed, in `violations`.
+
+Its parameters are the effective capacitances with their plate, switch and wire loads, the OTA's gain, the two loops' time constants, the offsets, the charge that Saz and S3r leave, the supply currents and the bias start-up time. The model bench (benches/model/model.tcl) measures them at each corner from block simulations of the extracted blocks, writes them as the model's parameter list, runs the model in Icarus on the same pin levels as a whole transistor conversion at +100 mV, and compares the two VOUTs just before VALID falls. Its defaults are typical values. `make linearity` sweeps the model over -300 to +300 mV at each corner (doc/records/linearity.md). The model does not limit VOUT.
+
+## Limitations
+
+- The noise estimate misses the 100 uVrms stretch goal of the specification. It is 150 to 231 uVrms. The capacitors alone account for about 85 uVrms, and reaching 100 uVrms would need a Miller capacitor of 23 pF or more and about 40 uA to keep the loops fast enough, beyond the 25 uA supply row.
+- en and window must be synchronous to clk. trig may be asynchronous.
+- A conversion started while the bias is still starting reads wrongly, and the sequencer prevents it by waiting 4 clocks after en rises (the bias starts within 29 us).
