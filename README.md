@@ -56,7 +56,7 @@ Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`). The
 | Bias current 100 us after each supply ramp, against its forced-on value | at most 5 | 0 | % | tt tramp=10u | 0 | 0 | met |
 | Supply current while converting | at most 25 | 15.437 | uA | tt | 15.437 | 15.437 | met on the schematic |
 | Supply current with EN low | at most 200 | 83.25 | nA | ff_hot | 83.25 | 83.25 | met on the schematic |
-| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.11977 | mV | ss_cold | 0.058134 | 0.11977 | met on the schematic |
+| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.12235 | mV | ss_cold | 0.056364 | 0.12235 | met on the schematic |
 | Self-checking sequencer bench against the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.3861 | ns | tt | 2.3861 | 2.3861 | met |

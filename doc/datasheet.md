@@ -99,7 +99,7 @@ VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt
 | Supply current, converting | 11.95 | 15.44 | 19.99 | uA | average over a conversion | extracted layout, func |
 | Supply current, EN low | | | 83.3 | nA | ff_hot, 70 C | extracted layout, idle |
 | Input-referred noise | 150 | 203 | 231 | uVrms | estimate from .noise | extracted layout, noise |
-| Model against the transistors, output-referred | 0.058 | 0.058 | 0.120 | mV | +100 mV from 0.9 V | model and extracted layout, model bench |
+| Model against the transistors, output-referred | 0.056 | 0.056 | 0.122 | mV | +100 mV from 0.9 V | model and extracted layout, model bench |
 | Model gain | 2.39986 | 2.40001 | 2.40001 | V/V | -300 to +300 mV | model, `make linearity` |
 | Error at +-200 mV after a 255-clock window | | | 0.104 | mV | ff_hot, 70 C | extracted layout, `make long-window` |
 | Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | | RTL in Icarus, seq |
@@ -141,6 +141,8 @@ The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mism
 The real-number model against the transistors (`make linearity` for the model, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone for the transistors):
 
 ![model against transistors](plots/model_vs_transistors.png)
+
+Both are read at VOUT just before VALID falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.16 mV (ss_cold) and 0.25 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.59 mV at VOUT. The model's gain is about 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.1 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
 
 The drawn blocks (`make layout`, doc/plots/layout_png.py):
 

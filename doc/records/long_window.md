@@ -5,8 +5,8 @@ Written by benches/records.tcl (make long-window) from benches/records.toml. Do 
 Two conversions of +-200 mV from 0.9 V with a stimulation window of 255 clocks (12.75 ms), at ff_hot, where the islands leak most.
 
 ```
-level 0.90 V step  +200.0 mV: pin +199.9799 mV, reading +199.9708 mV, at VOUT +199.8332 mV, error 0.0090 mV, settling 0.0008 mV
-level 0.90 V step  -200.0 mV: pin -199.9838 mV, reading -199.8800 mV, at VOUT -199.8897 mV, error 0.1038 mV, settling 0.0000 mV
+level 0.90 V step  +200.0 mV: pin +199.9799 mV, reading +199.9708 mV, at VOUT +199.8334 mV, error 0.0090 mV, settling 0.0008 mV
+level 0.90 V step  -200.0 mV: pin -199.9838 mV, reading -199.8800 mV, at VOUT -199.8896 mV, error 0.1038 mV, settling 0.0000 mV
 ```
 
 ```
