@@ -116,7 +116,7 @@ The flow script printed `flow.setup_slack_ns = 2.3861`, and the sign-off found n
 
 ## The settling figure read the ADC switch's kick
 
-In mismatch runs at ss_cold, settle_mv read up to 0.36 mV. Its three samples ended a half clock after VALID fell, so the last movement spanned the ADC switch opening, whose kick and the trapezoidal rule's ringing on VOUT (about 34 uV from one 1 us step to the next) read as a growing tail and were extrapolated 49 times. A finer time step showed the output flat within 0.1 uV for the last 48 us before VALID fell. Samples a half clock apart that end when VALID falls straddle the ADC load's connection at VALID's rise and read up to 2.7 mV. The three samples are now a quarter clock apart in the second half of VALID, and the figure reads 0.015 mV or less at ss_cold over 10 seeds. Gear integration in the conversion decks also removed the ringing but moved the stimulator's 1 mV step by 3%, past the bench's own 2% check, so it was not kept. With the slower OTA that followed, the ringing after the ADC load connects lasts about 25 us at tt and reaches the first sample, so one conversion there reads 0.166 mV while VOUT moves by less than 10 uV over the last 13 us. The figure is left as an upper bound.
+In mismatch runs at ss_cold, settle_mv read up to 0.36 mV. Its three samples ended a half clock after VALID fell, so the last movement spanned the ADC switch opening, whose kick and the trapezoidal rule's ringing on VOUT (about 34 uV from one 1 us step to the next) read as a growing tail and were extrapolated 49 times. A finer time step showed the output flat within 0.1 uV for the last 48 us before VALID fell. Samples a half clock apart that end when VALID falls straddle the ADC load's connection at VALID's rise and read up to 2.7 mV. The three samples are now a quarter clock apart in the second half of VALID, and the figure reads 0.015 mV or less at ss_cold over 10 seeds. Gear integration in the conversion decks also removed the ringing but moved the stimulator's 1 mV step by 3%, past the bench's own 2% check, so it was not kept. With the slower OTA that followed, the ringing after the ADC load connects lasts about 25 us at tt and reaches the first sample, so one conversion there reads 0.166 mV while VOUT moves by less than 10 uV over the last 13 us. A damping factor of 0.4 on the trapezoidal rule (xmu) removed that ringing too, but it also moved the stimulator's 1 mV step at ss_cold by 3%, so the figure is left as an upper bound.
 
 ## The noise stretch row stays missed
 
