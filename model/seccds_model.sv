@@ -3,32 +3,33 @@
 `timescale 1ns / 1ps
 
 module seccds_model #(
-    // capacitor array, effective values with the plate loads (F)
-    parameter real C1A = 6.0e-12,
-    parameter real C1B = 6.0e-12,
-    parameter real C2 = 4.5e-12,
-    parameter real C3 = 0.75e-12,
+    // Defaults are the model bench's figures at tt (1.8 V, 37 C).
+    // capacitor array, effective values (F)
+    parameter real C1A = 6.00e-12,
+    parameter real C1B = 6.00e-12,
+    parameter real C2 = 4.50e-12,
+    parameter real C3 = 0.750e-12,
     // loads to ground: island a and b without C2, C2's plates, the summing node
-    parameter real CPA = 0.0,
-    parameter real CPB = 0.0,
-    parameter real CPA2 = 0.0,
-    parameter real CPB2 = 0.0,
-    parameter real CS = 0.0,
+    parameter real CPA = 44.8e-15,
+    parameter real CPB = 8.3e-15,
+    parameter real CPA2 = 8.3e-15,
+    parameter real CPB2 = 59.1e-15,
+    parameter real CS = 11.3e-15,
     // OTA gain at low frequency (V/V), and the phi3 loop's closed-loop time constant (s)
-    parameter real OTA_GAIN = 2.0e4,
-    parameter real TAU_AMPLIFY = 2.0e-6,
+    parameter real OTA_GAIN = 19400.0,
+    parameter real TAU_AMPLIFY = 5.6e-6,
     // autozero loop time constant (s)
-    parameter real TAU_AUTOZERO = 1.0e-6,
+    parameter real TAU_AUTOZERO = 0.84e-6,
     // offsets: OTA input, buffer, and what injection leaves at the output (V)
-    parameter real VOS_OTA = 0.0,
-    parameter real VOS_BUF = 0.0,
-    parameter real VOS_LEFT = 0.0,
+    parameter real VOS_OTA = -12.6e-6,
+    parameter real VOS_BUF = -6.1e-6,
+    parameter real VOS_LEFT = 52.6e-6,
     // supply current disabled and enabled (A), charge of one switch's control edge (C)
-    parameter real IDD_DISABLED = 0.0,
-    parameter real IDD_ENABLED = 15.0e-6,
-    parameter real Q_GATE = 0.0,
+    parameter real IDD_DISABLED = 1.8e-9,
+    parameter real IDD_ENABLED = 15.4e-6,
+    parameter real Q_GATE = 11.4e-15,
     // bias start-up after EN rises (s)
-    parameter real T_START = 20.0e-6,
+    parameter real T_START = 18.5e-6,
     // time step of the output (s)
     parameter real STEP = 0.2e-6
 ) (

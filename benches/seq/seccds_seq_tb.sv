@@ -30,9 +30,10 @@ module seccds_seq_tb;
   localparam int FIXED_CASES = 11;
   localparam realtime WATCHDOG = 1s;
 
-  // VALID comes 50 us into phi3, 25 time constants of the model's 2 us
-  // amplify loop, so the model is within 1e-10 V of its settled reading
-  // there. 1 uV is 0.04% of the smallest reading (2.4 mV from a 1 mV step).
+  // VALID falls, where the ADC samples, 100 us into phi3. That is 18 time
+  // constants of the model's amplify loop at tt (5.6 us), so the model is
+  // within 10 nV of its settled reading there. 1 uV is 0.04% of the smallest
+  // reading (2.4 mV from a 1 mV step).
   localparam real VOUT_TOLERANCE = 1.0e-6;
 
   function automatic string control_name(input int index);
@@ -283,24 +284,35 @@ module seccds_seq_tb;
   real largest_error = 0.0;
   bit  conversion_stepped = 0;
 
-  always @(posedge controls[VALID]) begin
+  // A VALID that en cuts short carries no reading, since EN powers the
+  // analog blocks down.
+  bit  en_fell_in_valid = 0;
+  int  cut_readings = 0;
+
+  always @(posedge controls[VALID]) en_fell_in_valid = !en;
+  always @(negedge en) if (controls[VALID]) en_fell_in_valid = 1;
+
+  always @(negedge controls[VALID]) begin
     real reading, error;
-    #1;
-    reading = model.expected_vout(pin_before, pin_after, vref);
-    error = vout - reading;
-    if (error < 0.0) error = -error;
-    readings++;
-    if (case_index <= FIXED_CASES) fixed_readings++;
-    if (error > largest_error) largest_error = error;
-    if (step_volts < lowest_step) lowest_step = step_volts;
-    if (step_volts > highest_step) highest_step = step_volts;
-    if (!conversion_stepped) begin
-      reading_failures++;
-      $display("  VOUT at %0.2f us: valid in a conversion without a stimulation window", $realtime / 1000.0);
-    end else if (error > VOUT_TOLERANCE) begin
-      reading_failures++;
-      $display("  VOUT at %0.2f us: %0.7f V, model expects %0.7f V for %0.3f V stepped by %0.4f V",
-               $realtime / 1000.0, vout, reading, pin_before, step_volts);
+    if (en_fell_in_valid || !en) cut_readings++;
+    else begin
+      #1;
+      reading = model.expected_vout(pin_before, pin_after, vref);
+      error = vout - reading;
+      if (error < 0.0) error = -error;
+      readings++;
+      if (case_index <= FIXED_CASES) fixed_readings++;
+      if (error > largest_error) largest_error = error;
+      if (step_volts < lowest_step) lowest_step = step_volts;
+      if (step_volts > highest_step) highest_step = step_volts;
+      if (!conversion_stepped) begin
+        reading_failures++;
+        $display("  VOUT at %0.2f us: valid in a conversion without a stimulation window", $realtime / 1000.0);
+      end else if (error > VOUT_TOLERANCE) begin
+        reading_failures++;
+        $display("  VOUT at %0.2f us: %0.7f V, model expects %0.7f V for %0.3f V stepped by %0.4f V",
+                 $realtime / 1000.0, vout, reading, pin_before, step_volts);
+      end
     end
   end
 
