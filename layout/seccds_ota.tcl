@@ -349,37 +349,31 @@ set p_top [expr {$p_y + $py2}]
 puts "seccds_ota: capacitors"
 set cap_y [expr {$p_top + $cap_gap}]
 
-# Place the Miller capacitor over the left of the rows. Its metal3 plate
-# reaches as far right of the origin as the fixed box reaches left.
-lassign [place sky130_fd_pr__cap_mim_m3_1 xmiller 0 0 N w $miller_side l $miller_side \
-    wmax $miller_side lmax $miller_side] mx1 my1 mx2 my2
-select cell xmiller
-move e [um [expr {$stack_x - $mx1}]]
-move n [um [expr {$cap_y - $my1}]]
-select clear
+# Place a capacitor with its fixed box's left edge at x on the capacitor line.
+# Return the box's right and top edges, and the right edge of its metal3 plate,
+# which reaches as far right of the origin as the box reaches left.
+proc place_capacitor {name side left} {
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $name 0 0 N w $side l $side \
+        wmax $side lmax $side] x1 y1 x2 y2
+    select cell $name
+    move e [um [expr {$left - $x1}]]
+    move n [um [expr {$::cap_y - $y1}]]
+    select clear
+    return [list [expr {$left + $x2 - $x1}] [expr {$::cap_y + $y2 - $y1}] [expr {$left - 2.0 * $x1}]]
+}
+
+# Place the Miller capacitor over the left of the rows.
 set miller_left $stack_x
-set miller_right [expr {$stack_x - 2.0 * $mx1}]
-set miller_top [expr {$cap_y + $my2 - $my1}]
+lassign [place_capacitor xmiller $miller_side $miller_left] miller_box_right miller_top miller_right
 
-# Place the filter capacitor beside it; its top plate ends 0.4 um inside the fixed box.
-lassign [place sky130_fd_pr__cap_mim_m3_1 xcfilter 0 0 N w $cfilter_side l $cfilter_side \
-    wmax $cfilter_side lmax $cfilter_side] fx1 fy1 fx2 fy2
+# Place the filter and band-limiting capacitors beside it; each top plate ends
+# 0.4 um inside its fixed box.
 set cfilter_left [expr {$miller_right + $cap_gap}]
-select cell xcfilter
-move e [um [expr {$cfilter_left - $fx1}]]
-move n [um [expr {$cap_y - $fy1}]]
-select clear
-set cfilter_plate_right [expr {$cfilter_left + $fx2 - $fx1 - 0.4}]
-
-# Place the band-limiting capacitor beside the filter capacitor.
-lassign [place sky130_fd_pr__cap_mim_m3_1 xband 0 0 N w $band_side l $band_side \
-    wmax $band_side lmax $band_side] bx1 by1 bx2 by2
-set band_left [expr {$cfilter_left - 2.0 * $fx1 + $cap_gap}]
-select cell xband
-move e [um [expr {$band_left - $bx1}]]
-move n [um [expr {$cap_y - $by1}]]
-select clear
-set band_plate_right [expr {$band_left + $bx2 - $bx1 - 0.4}]
+lassign [place_capacitor xcfilter $cfilter_side $cfilter_left] cfilter_box_right cfilter_top cfilter_metal3_right
+set cfilter_plate_right [expr {$cfilter_box_right - 0.4}]
+set band_left [expr {$cfilter_metal3_right + $cap_gap}]
+lassign [place_capacitor xband $band_side $band_left] band_box_right
+set band_plate_right [expr {$band_box_right - 0.4}]
 
 # supply lines
 puts "seccds_ota: supplies"
@@ -459,18 +453,19 @@ rect metal4 [expr {$entry_x - 0.25}] [expr {$nbias_top + 0.45}] [expr {$entry_x 
 
 # Tie the filter capacitor's bottom plate to the current-source row's VSS line.
 rect metal1 [expr {$n_right + $n_ring - 0.1}] [expr {$vss_y - 0.15}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.15}]
-via1 $vss_x $vss_y
-rect metal2 [expr {$vss_x - $half}] $vss_y [expr {$vss_x + $half}] [expr {$cap_y - 1.0}]
-via2 $vss_x [expr {$cap_y - 1.0}]
-rect metal3 [expr {$vss_x - 0.5}] [expr {$cap_y - 1.0}] [expr {$vss_x + 0.5}] [expr {$cap_y + 1.0}]
+proc vss_plate_tie {x} {
+    global vss_y cap_y half
+    via1 $x $vss_y
+    rect metal2 [expr {$x - $half}] $vss_y [expr {$x + $half}] [expr {$cap_y - 1.0}]
+    via2 $x [expr {$cap_y - 1.0}]
+    rect metal3 [expr {$x - 0.5}] [expr {$cap_y - 1.0}] [expr {$x + 0.5}] [expr {$cap_y + 1.0}]
+}
+vss_plate_tie $vss_x
 
 # Carry the same VSS line on to the band-limiting capacitor's bottom plate.
 set band_vss_x [expr {$band_left + 3.0}]
 rect metal1 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.15}] [expr {$band_vss_x + 0.2}] [expr {$vss_y + 0.15}]
-via1 $band_vss_x $vss_y
-rect metal2 [expr {$band_vss_x - $half}] $vss_y [expr {$band_vss_x + $half}] [expr {$cap_y - 1.0}]
-via2 $band_vss_x [expr {$cap_y - 1.0}]
-rect metal3 [expr {$band_vss_x - 0.5}] [expr {$cap_y - 1.0}] [expr {$band_vss_x + 0.5}] [expr {$cap_y + 1.0}]
+vss_plate_tie $band_vss_x
 
 # Climb from the OUT trunk to metal4 and run into the band-limiting capacitor's
 # top plate from below, under the NBIAS run.
