@@ -4,6 +4,8 @@ vbody body 0 pwl ( 0 0.9)
 vstep step 0 pwl ( 0 0.1)
 * trigger in units of vdd
 vtrig_unit trig_unit 0 pwl ( 0 0 0.00031 0 0.00031005 1 0.000315 1 0.00031505 0)
+* charge-balance mode throughout
+vzmode_unit zmode_unit 0 0
 * window of 10 clocks, bit by bit
 vwindow7 w7 0 0
 vwindow6 w6 0 0

@@ -33,7 +33,7 @@ vsense_bias vdd_ip vdd_bias 0
 vsense_ota vdd_ip vdd_ota 0
 vsense_buf vdd_ip vdd_buf 0
 vsense_switch vdd_ip vdd_switch 0
-xdut vdd_bias vdd_ota vdd_buf vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2
+xdut vdd_bias vdd_ota vdd_buf vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 low
 + ota_out ota_out s s seccds_core
 .include benches/cells.inc
 

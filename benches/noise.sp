@@ -42,7 +42,8 @@ rvalid valid_s valid 200
 xadc vout vadc valid vdd 0 seccds_tg
 xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
-xdut vdd 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 seccds
+vzmode zmode 0 0
+xdut vdd 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 zmode seccds
 .include benches/cells.inc
 
 * KLU breaks .noise, so the sparse solver is used.

@@ -21,7 +21,7 @@ xcadc vadc VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 * phi3 loop, opened at the buffer input
 * The summing node floats in phi3, so 1 Tohm to VOUT sets its DC level with a
 * pole near 0.2 Hz, far below the crossover.
-xphi3 vdd vdd vdd vdd 0 vin vref vout_phi3 vdd low low low low low vdd low vdd ret_phi3 inj_phi3 s_phi3 s_phi3 seccds_core
+xphi3 vdd vdd vdd vdd 0 vin vref vout_phi3 vdd low low low low low vdd low vdd low ret_phi3 inj_phi3 s_phi3 s_phi3 seccds_core
 xadc_phi3 vout_phi3 vdd 0 stab_adc
 vbreak_phi3 inj_phi3 ret_phi3 dc 0 ac 1
 ibreak_phi3 0 ret_phi3 dc 0 ac 0
@@ -29,19 +29,19 @@ rdc_phi3 s_phi3 vout_phi3 1t
 
 * autozero loops, opened at the OTA's inverting input
 * idle
-xidle vdd vdd vdd vdd 0 vin vref vout_idle vdd low low low low low low vdd vdd ota_idle ota_idle ret_idle inj_idle seccds_core
+xidle vdd vdd vdd vdd 0 vin vref vout_idle vdd low low low low low low vdd vdd low ota_idle ota_idle ret_idle inj_idle seccds_core
 xadc_idle vout_idle vdd 0 stab_adc
 vbreak_idle inj_idle ret_idle dc 0 ac 1
 ibreak_idle 0 ret_idle dc 0 ac 0
 
 * sample before, C1a on the OTA output
-xsample vdd vdd vdd vdd 0 vin vref vout_sample vdd vdd vdd low low low low vdd vdd ota_sample ota_sample ret_sample inj_sample seccds_core
+xsample vdd vdd vdd vdd 0 vin vref vout_sample vdd vdd vdd low low low low vdd vdd low ota_sample ota_sample ret_sample inj_sample seccds_core
 xadc_sample vout_sample vdd 0 stab_adc
 vbreak_sample inj_sample ret_sample dc 0 ac 1
 ibreak_sample 0 ret_sample dc 0 ac 0
 
 * transfer, C3 alone on the summing node
-xtransfer vdd vdd vdd vdd 0 vin vref vout_transfer vdd low low low low vdd low vdd low ota_transfer ota_transfer ret_transfer inj_transfer seccds_core
+xtransfer vdd vdd vdd vdd 0 vin vref vout_transfer vdd low low low low vdd low vdd low low ota_transfer ota_transfer ret_transfer inj_transfer seccds_core
 xadc_transfer vout_transfer vdd 0 stab_adc
 vbreak_transfer inj_transfer ret_transfer dc 0 ac 1
 ibreak_transfer 0 ret_transfer dc 0 ac 0

@@ -50,6 +50,8 @@ puts "vbody body 0 pwl ([pwl $body])"
 puts "vstep step 0 pwl ([pwl $step])"
 puts "* trigger in units of vdd"
 puts "vtrig_unit trig_unit 0 pwl ([pwl $trig])"
+puts "* charge-balance mode throughout"
+puts "vzmode_unit zmode_unit 0 0"
 puts "* window of $cases::window clocks, bit by bit"
 for {set bit 7} {$bit >= 0} {incr bit -1} {
     puts "vwindow$bit w$bit 0 [expr {($cases::window >> $bit) & 1 ? "{vdd}" : 0}]"

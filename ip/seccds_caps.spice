@@ -1,6 +1,6 @@
 * seccds capacitor array
 
-.subckt seccds_caps PIN_A REF_A PIN_B REF_B C2_A C2_B S N3 VSS
+.subckt seccds_caps PIN_A REF_A PIN_B REF_B C2_A C2_B S N3 C3Z_S C3Z_N VSS
 
 * C1a, 16 units of 0.375 pF
 * 13.54 um squares give 0.375 pF with the kit's 0.15 um edge growth.
@@ -62,6 +62,18 @@ xc2_12 C2_A C2_B sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3_1 S N3 sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3_2 S N3 sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 
+* C3z, 10 units, capm on the plate that its mode switch joins to S
+xc3z_1 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_2 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_3 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_4 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_5 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_6 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_7 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_8 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_9 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc3z_10 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+
 * metal3 plate loads
 * The kit's MIM model has no bottom-plate parasitic, so each metal3 plate carries
 * 12.37 aF/um2 x 187.5 um2 plus 40.99 aF/um x 54.8 um, 4.57 fF a unit, to substrate.
@@ -70,11 +82,13 @@ cpar_ref_a REF_A VSS 36.56f
 cpar_pin_b PIN_B VSS 73.1f
 cpar_c2_b C2_B VSS 54.8f
 cpar_n3 N3 VSS 9.14f
+cpar_c3z_n C3Z_N VSS 45.7f
 
 * estimated wire loads of the capm plates
 cwire_ref_a REF_A VSS 4f
 cwire_ref_b REF_B VSS 4f
 cwire_c2_a C2_A VSS 4f
 cwire_s S VSS 3f
+cwire_c3z_s C3Z_S VSS 3f
 
 .ends seccds_caps

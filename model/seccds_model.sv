@@ -9,6 +9,8 @@ module seccds_model #(
     parameter real C1B = 6.00e-12,
     parameter real C2 = 4.50e-12,
     parameter real C3 = 0.750e-12,
+    // C3z, which the impedance mode adds beside C3 (F)
+    parameter real C3Z = 3.75e-12,
     // loads to ground: island a and b without C2, C2's plates, the summing node
     parameter real CPA = 44.8e-15,
     parameter real CPB = 8.3e-15,
@@ -45,7 +47,8 @@ module seccds_model #(
     input  logic PHI2,
     input  logic PHI3,
     input  logic PHI_AZ,
-    input  logic PHI_C2
+    input  logic PHI_C2,
+    input  logic ZMODE
 );
 
   localparam realtime SECOND = 1.0e9;
@@ -98,12 +101,13 @@ module seccds_model #(
   // with the loop gain T = A0 C3 / (C3 + C2 + Cpa2 + Cs).
   function automatic real amplify_target(input real island_a, input real island_b,
                                          input real vaz, input real vref);
-    real x, vos, charge, loop_gain;
+    real x, vos, charge, loop_gain, feedback;
     x = island_a - island_b;
     vos = vaz - vref;
+    feedback = ZMODE ? C3 + C3Z : C3;
     charge = C2 * (x - vos) + CPA2 * (island_a - vref - vos);
-    loop_gain = OTA_GAIN * C3 / (C3 + C2 + CPA2 + CS);
-    return vref - charge / (C3 * (1.0 + 1.0 / loop_gain)) + VOS_LEFT;
+    loop_gain = OTA_GAIN * feedback / (feedback + C2 + CPA2 + CS);
+    return vref - charge / (feedback * (1.0 + 1.0 / loop_gain)) + VOS_LEFT;
   endfunction
 
   // Expected reading of a conversion from the pin levels va and vb, settled

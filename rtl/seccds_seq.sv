@@ -7,6 +7,7 @@ module seccds_seq (
     input  logic       rst_n,
     input  logic       en,
     input  logic       trig,
+    input  logic       zmode,
     input  logic [7:0] window,
     output logic       phi1a,
     output logic       phi1a_bot,
@@ -18,7 +19,10 @@ module seccds_seq (
     output logic       phi_c2,
     output logic       stim,
     output logic       valid,
-    output logic       busy
+    output logic       busy,
+    output logic       phase,
+    output logic       ip_zmode,
+    output logic       ip_en
 );
 
   // Control vector bits
@@ -33,25 +37,31 @@ module seccds_seq (
   localparam int STIM = 8;
   localparam int VALID = 9;
   localparam int BUSY = 10;
+  localparam int PHASE = 11;
 
-  localparam logic [10:0] IDLE = (11'd1 << PHI_AZ) | (11'd1 << PHI_C2);
+  localparam logic [11:0] IDLE = (12'd1 << PHI_AZ) | (12'd1 << PHI_C2);
 
   // An aborted conversion first opens every switch that idle does not close,
   // and keeps phi1a and phi1b for one more half clock so that the bottom-plate
   // switches still open first.
-  localparam logic [10:0] RELEASE_KEEP = IDLE | (11'd1 << PHI1A) | (11'd1 << PHI1B);
+  localparam logic [11:0] RELEASE_KEEP = IDLE | (12'd1 << PHI1A) | (12'd1 << PHI1B);
 
   localparam logic [2:0] EN_READY = 3'd4;
 
   // Controls at half clock h of a conversion
-  function automatic logic [10:0] schedule(input logic active, input logic stopping,
+  // In the impedance mode STIM is two 4-clock phases from h = 1, PHASE marks
+  // the second, and each sample is taken 2 clocks into its phase, so the two
+  // instants lie symmetric about PHASE's edge. The transfer and amplify steps
+  // then follow STIM's fall as in the charge-balance mode.
+  function automatic logic [11:0] schedule(input logic active, input logic stopping,
+                                           input logic impedance,
                                            input logic [9:0] h, input logic [7:0] span);
     logic [9:0] window_end;
     logic [9:0] late;
     logic       after;
-    logic [10:0] controls;
+    logic [11:0] controls;
 
-    window_end = 10'd7 + {1'b0, span, 1'b0};
+    window_end = impedance ? 10'd17 : 10'd7 + {1'b0, span, 1'b0};
     after = h >= window_end;
     late = h - window_end;
     controls = '0;
@@ -59,11 +69,20 @@ module seccds_seq (
     if (!active || (stopping && after)) return IDLE;
 
     controls[BUSY] = 1'b1;
-    controls[PHI1A] = h < 10'd6;
-    controls[PHI1A_BOT] = h < 10'd4;
-    controls[STIM] = h >= 10'd7 && !after;
-    controls[PHI1B] = after && late >= 10'd2 && late < 10'd8;
-    controls[PHI1B_BOT] = after && late >= 10'd2 && late < 10'd6;
+    if (impedance) begin
+      controls[PHI1A] = h >= 10'd2 && h < 10'd7;
+      controls[PHI1A_BOT] = h >= 10'd2 && h < 10'd5;
+      controls[STIM] = h >= 10'd1 && !after;
+      controls[PHASE] = h >= 10'd9 && !after;
+      controls[PHI1B] = h >= 10'd10 && h < 10'd15;
+      controls[PHI1B_BOT] = h >= 10'd10 && h < 10'd13;
+    end else begin
+      controls[PHI1A] = h < 10'd6;
+      controls[PHI1A_BOT] = h < 10'd4;
+      controls[STIM] = h >= 10'd7 && !after;
+      controls[PHI1B] = after && late >= 10'd2 && late < 10'd8;
+      controls[PHI1B_BOT] = after && late >= 10'd2 && late < 10'd6;
+    end
     controls[PHI2] = after && late >= 10'd9 && late < 10'd11;
     controls[PHI_AZ] = !after || late < 10'd12;
     controls[PHI3] = after && late >= 10'd13 && late < 10'd18;
@@ -83,10 +102,11 @@ module seccds_seq (
   logic        active_next, stopping_next, abort;
   logic [8:0]  count_next;
   logic [7:0]  span_next;
+  logic        impedance, impedance_next;
   logic        start, stim_next;
-  logic [10:0] rise_d, fall_d;
-  logic [10:0] rise_q, fall_q;
-  logic [10:0] controls;
+  logic [11:0] rise_d, fall_d;
+  logic [11:0] rise_q, fall_q;
+  logic [11:0] controls;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -122,13 +142,15 @@ module seccds_seq (
   assign start = trig_sync && !trig_last && en && ready && !active;
 
   // Step the conversion
-  assign stim_next = count + 9'd1 >= 9'd4 && count + 9'd1 <= 9'd3 + {1'b0, span};
+  assign stim_next = impedance ? count + 9'd1 <= 9'd8
+                               : count + 9'd1 >= 9'd4 && count + 9'd1 <= 9'd3 + {1'b0, span};
 
   always_comb begin
     active_next = active;
     stopping_next = stopping;
     count_next = count + 9'd1;
     span_next = span;
+    impedance_next = impedance;
     abort = 1'b0;
 
     if (!active) begin
@@ -137,8 +159,9 @@ module seccds_seq (
       if (start) begin
         active_next = 1'b1;
         span_next = (window == 8'd0) ? 8'd1 : window;
+        impedance_next = zmode;
       end
-    end else if (count == 9'd12 + {1'b0, span}) begin
+    end else if (count == (impedance ? 9'd17 : 9'd12 + {1'b0, span})) begin
       active_next = 1'b0;
     end else if (!stim_next) begin
       if (stopping) active_next = 1'b0;
@@ -157,17 +180,20 @@ module seccds_seq (
       stopping <= 1'b0;
       count <= '0;
       span <= 8'd1;
+      impedance <= 1'b0;
     end else begin
       active <= active_next;
       stopping <= stopping_next;
       count <= count_next;
       span <= span_next;
+      impedance <= impedance_next;
     end
 
   // Controls for the next half clock
-  assign fall_d = schedule(active, stopping, {count, 1'b1}, span);
+  assign fall_d = schedule(active, stopping, impedance, {count, 1'b1}, span);
   assign rise_d = abort ? (fall_d & RELEASE_KEEP)
-                        : schedule(active_next, stopping_next, {count_next, 1'b0}, span_next);
+                        : schedule(active_next, stopping_next, impedance_next,
+                                   {count_next, 1'b0}, span_next);
 
   // Double-edge output registers
   // Each control is rise_q ^ fall_q, and only one of the two changes on any
@@ -182,7 +208,11 @@ module seccds_seq (
 
   assign controls = rise_q ^ fall_q;
 
-  assign {busy, valid, stim, phi_c2, phi_az, phi3, phi2,
+  assign {phase, busy, valid, stim, phi_c2, phi_az, phi3, phi2,
           phi1b_bot, phi1b, phi1a_bot, phi1a} = controls;
+
+  // Mode and power of the analog blocks
+  assign ip_zmode = impedance;
+  assign ip_en = en;
 
 endmodule

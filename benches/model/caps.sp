@@ -9,7 +9,9 @@ vc2_a c2_a 0 dc {vref} ac 0
 vc2_b c2_b 0 dc {vref} ac 0
 vs s 0 dc {vref} ac 0
 vn3 n3 0 dc {vref} ac 0
-xcaps pin_a ref_a pin_b ref_b c2_a c2_b s n3 0 seccds_caps
+vc3z_s c3z_s 0 dc {vref} ac 0
+vc3z_n c3z_n 0 dc {vref} ac 0
+xcaps pin_a ref_a pin_b ref_b c2_a c2_b s n3 c3z_s c3z_n 0 seccds_caps
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ xcadc vadc 0 sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * monitor core, the switches on their own supply sense
 vsense_switch vdd_ip vdd_switch 0
-xdut vdd_ip vdd_ip vdd_ip vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2
+xdut vdd_ip vdd_ip vdd_ip vdd_switch 0 vin vref vout en phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 low
 + ota_out ota_out s s seccds_core
 .include benches/cells.inc
 
