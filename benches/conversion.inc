@@ -1,5 +1,6 @@
 * whole-circuit conversion run, after the stimulus and its loads
 .include benches/harness.inc
+.include benches/stimulator.inc
 .include benches/cells.inc
 
 .save v(phi1a) v(phi1a_bot) v(phi1b_bot) v(phi3) v(valid) v(vin) v(vadc) v(vref) v(vout) v(drive) i(vsense)

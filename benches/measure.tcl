@@ -13,8 +13,13 @@ namespace eval measure {
 }
 
 # Read an ngspice wrdata table into a dict of column lists
-proc measure::read_table {path} {
+proc measure::read_table {path {names ""}} {
     variable columns
+    if {$names ne ""} {
+        set columns_read $names
+    } else {
+        set columns_read $columns
+    }
     if {![file readable $path]} {
         error "no waveform table at $path"
     }
@@ -22,8 +27,8 @@ proc measure::read_table {path} {
     set text [read $handle]
     close $handle
 
-    set width [llength $columns]
-    foreach name $columns { dict set table $name {} }
+    set width [llength $columns_read]
+    foreach name $columns_read { dict set table $name {} }
     set count 0
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -36,7 +41,7 @@ proc measure::read_table {path} {
                 error "waveform line [expr {$count + 1}] holds a non-number: $field"
             }
         }
-        foreach name $columns value $line {
+        foreach name $columns_read value $line {
             dict lappend table $name $value
         }
         incr count
