@@ -3,7 +3,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/seccds.toml
 CORNER ?= tt
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := seccds_ota seccds_bias seccds_tg
 
@@ -53,8 +55,9 @@ stimulus: $(foreach run,conv func mismatch long_window,benches/$(run)_stimulus.i
 benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
 	tclsh benches/stimulus.tcl $< > $@
 
-# one conversion of +100 mV at the chosen corner
-conversion: all
+# one conversion of +100 mV at the chosen corner, written to
+# build/signoff/seccds.sim.func/spec/func/$(CORNER)
+conversion: all layout
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
 # records outside CI, written to doc/records

@@ -8,6 +8,8 @@ namespace eval measure {
     variable step_tolerance 0.02
     # movement below which the output counts as numerically still (V)
     variable still 1e-6
+    # how long before a plate switch opens the pin is read (s)
+    variable lead 1e-6
     # largest ratio of successive half-clock movements that is extrapolated
     variable ratio_limit 0.98
 }
@@ -100,10 +102,15 @@ proc measure::at {table name time} {
 }
 
 # Sample every conversion of a run
-# Each conversion gives the pin levels when S1ae and S1be open, the ADC sample just
+# Each conversion gives the pin levels as S1ae and S1be open, the ADC sample just
 # after VALID falls, VREF at that time, and VOUT at three points a quarter clock
-# apart, while VALID is high, up to the instant it falls.
+# apart while VALID is high. The points lie a quarter of a half clock off every clock
+# edge, because the trapezoidal rule rings for a few microseconds after one. The pin
+# is read 1 us before each plate switch opens, so that the switch's own kick, which
+# the table's 0.5 us points spread over a microsecond, does not count as the pin's
+# level.
 proc measure::conversions {table count half_clock} {
+    variable lead
     set before [edges $table phi1a_bot fall]
     set after [edges $table phi1b_bot fall]
     set valid [edges $table valid fall]
@@ -118,13 +125,13 @@ proc measure::conversions {table count half_clock} {
     for {set k 0} {$k < $count} {incr k} {
         set end_phi3 [lindex $amplify $k]
         set sample_time [expr {[lindex $valid $k] + 0.04 * $half_clock}]
-        set va [at $table vin [lindex $before $k]]
-        set vb [at $table vin [lindex $after $k]]
+        set va [at $table vin [expr {[lindex $before $k] - $lead}]]
+        set vb [at $table vin [expr {[lindex $after $k] - $lead}]]
         lappend result [dict create \
             start [lindex $starts $k] end $end_phi3 \
             va $va vb $vb dv [expr {$vb - $va}] \
             vadc [at $table vadc $sample_time] vref [at $table vref $sample_time] \
-            vout_tail [lmap back {1.02 0.52 0.02} {at $table vout [expr {[lindex $valid $k] - $back * $half_clock}]}]]
+            vout_tail [lmap back {1.25 0.75 0.25} {at $table vout [expr {[lindex $valid $k] - $back * $half_clock}]}]]
     }
     return $result
 }
@@ -167,7 +174,7 @@ proc measure::reading_mv {sample} {
 }
 
 # Reading of one conversion at VOUT itself, in mV, from the last settling sample
-# just before VALID falls, so that neither the ADC switch's charge nor its kick on
+# 6 us before VALID falls, so that neither the ADC switch's charge nor its kick on
 # VOUT as it opens is in it
 proc measure::output_reading_mv {sample} {
     variable gain_nominal
@@ -176,9 +183,9 @@ proc measure::output_reading_mv {sample} {
 }
 
 # Settling of one conversion, input-referred in mV
-# The output is read in the second half of VALID, up to the instant the ADC takes
-# it (a half clock before phi3 ends), so neither the ADC load's connection nor the
-# kick of its switch opening falls between the samples. The distance to the final
+# The output is read over the last 31 us of VALID, before the ADC takes it (a half
+# clock before phi3 ends), so neither the ADC load's connection nor the kick of its
+# switch opening falls between the samples. The distance to the final
 # value is extrapolated from three samples a quarter clock apart as a geometric
 # series, so a slow tail counts in full and not by its last movement. Time constants
 # up to 0.6 ms are seen in full. The ratio is held at 0.98, because leakage into the

@@ -27,6 +27,13 @@ vbreak_phi3 inj_phi3 ret_phi3 dc 0 ac 1
 ibreak_phi3 0 ret_phi3 dc 0 ac 0
 rdc_phi3 s_phi3 vout_phi3 1t
 
+* phi3 loop in the impedance mode, C3z beside C3
+xphi3_z vdd vdd vdd vdd 0 vin vref vout_phi3_z vdd low low low low low vdd low vdd vdd ret_phi3_z inj_phi3_z s_phi3_z s_phi3_z seccds_core
+xadc_phi3_z vout_phi3_z vdd 0 stab_adc
+vbreak_phi3_z inj_phi3_z ret_phi3_z dc 0 ac 1
+ibreak_phi3_z 0 ret_phi3_z dc 0 ac 0
+rdc_phi3_z s_phi3_z vout_phi3_z 1t
+
 * autozero loops, opened at the OTA's inverting input
 * idle
 xidle vdd vdd vdd vdd 0 vin vref vout_idle vdd low low low low low low vdd vdd low ota_idle ota_idle ret_idle inj_idle seccds_core
@@ -46,6 +53,20 @@ xadc_transfer vout_transfer vdd 0 stab_adc
 vbreak_transfer inj_transfer ret_transfer dc 0 ac 1
 ibreak_transfer 0 ret_transfer dc 0 ac 0
 
+* the same three in the impedance mode, C3z on the summing node
+xidle_z vdd vdd vdd vdd 0 vin vref vout_idle_z vdd low low low low low low vdd vdd vdd ota_idle_z ota_idle_z ret_idle_z inj_idle_z seccds_core
+xadc_idle_z vout_idle_z vdd 0 stab_adc
+vbreak_idle_z inj_idle_z ret_idle_z dc 0 ac 1
+ibreak_idle_z 0 ret_idle_z dc 0 ac 0
+xsample_z vdd vdd vdd vdd 0 vin vref vout_sample_z vdd vdd vdd low low low low vdd vdd vdd ota_sample_z ota_sample_z ret_sample_z inj_sample_z seccds_core
+xadc_sample_z vout_sample_z vdd 0 stab_adc
+vbreak_sample_z inj_sample_z ret_sample_z dc 0 ac 1
+ibreak_sample_z 0 ret_sample_z dc 0 ac 0
+xtransfer_z vdd vdd vdd vdd 0 vin vref vout_transfer_z vdd low low low low vdd low vdd low vdd ota_transfer_z ota_transfer_z ret_transfer_z inj_transfer_z seccds_core
+xadc_transfer_z vout_transfer_z vdd 0 stab_adc
+vbreak_transfer_z inj_transfer_z ret_transfer_z dc 0 ac 1
+ibreak_transfer_z 0 ret_transfer_z dc 0 ac 0
+
 * buffer alone at unity gain, opened at its inverting input
 xbias_buf vdd 0 vdd iota_buf ibuf_buf seccds_bias
 xbuf vdd 0 vref inj_buf ret_buf ibuf_buf seccds_buf
@@ -56,11 +77,14 @@ cwire_buf ret_buf 0 10f
 
 .save v(ret_phi3) v(inj_phi3) v(ret_idle) v(inj_idle) v(ret_sample) v(inj_sample)
 .save v(ret_transfer) v(inj_transfer) v(ret_buf) v(inj_buf)
+.save v(ret_phi3_z) v(inj_phi3_z) v(ret_idle_z) v(inj_idle_z) v(ret_sample_z) v(inj_sample_z)
+.save v(ret_transfer_z) v(inj_transfer_z)
 .save i(vbreak_phi3) i(vbreak_idle) i(vbreak_sample) i(vbreak_transfer) i(vbreak_buf)
+.save i(vbreak_phi3_z) i(vbreak_idle_z) i(vbreak_sample_z) i(vbreak_transfer_z)
 
 .control
 set num_threads=1
-set loops = ( phi3 idle sample transfer buf )
+set loops = ( phi3 idle sample transfer buf phi3_z idle_z sample_z transfer_z )
 
 * inject voltage, then current, at every break
 echo "solving the operating point and the voltage-injected loop gains"
@@ -115,13 +139,20 @@ foreach loop $loops
   echo "loop $loop: $&crossings crossing(s), last at $&crossing Hz, phase margin $&margin deg, low-frequency gain $&low_gain dB"
 end
 
-* report the worst autozero configuration
+* report the worst autozero configuration of each mode
 let pm_az = pm_idle
 if pm_sample < pm_az
   let pm_az = pm_sample
 end
 if pm_transfer < pm_az
   let pm_az = pm_transfer
+end
+let pm_az_z = pm_idle_z
+if pm_sample_z < pm_az_z
+  let pm_az_z = pm_sample_z
+end
+if pm_transfer_z < pm_az_z
+  let pm_az_z = pm_transfer_z
 end
 echo "ota_a0_db = $&a0_idle"
 echo "ota_ugf_hz = $&ugf_idle"
@@ -130,5 +161,9 @@ echo "phi3_ugf_hz = $&ugf_phi3"
 echo "pm_deg = $&pm_phi3"
 echo "pm_az_deg = $&pm_az"
 echo "pm_buf_deg = $&pm_buf"
+echo "phi3_z_a0_db = $&a0_phi3_z"
+echo "phi3_z_ugf_hz = $&ugf_phi3_z"
+echo "pm_z_deg = $&pm_phi3_z"
+echo "pm_az_z_deg = $&pm_az_z"
 .endc
 .end

@@ -21,16 +21,19 @@ xbuf VDD_BUF VSS BUF_IN VOUT VOUT ibuf seccds_buf
 * capacitor array
 xcaps pin_a ref_a pin_b ref_b c2_a c2_b S n3 c3z_s c3z_n VSS seccds_caps
 
-* pin switches S1a and S1b, six gates for sampling and one for the transfer
-* A gate is 212 kohm at 0.9 V at ss and 0 C, so six of them on each side of C1 keep
-* the sampling path under 0.5 us at every pin level. A lagging sample reads the
-* electrode's resistance low in the impedance mode.
+* pin switches S1a and S1b, eight gates for sampling and one for the transfer
+* A gate is 212 kohm at 0.9 V at ss and 0 C, where six on each side of C1 still
+* lagged a pin ramp by 0.52 us. Eight keep the sampling path near 0.4 us at every pin
+* level, since a lagging sample reads the electrode's resistance low in the
+* impedance mode.
 xs1a_sample_1 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_sample_2 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_sample_3 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_sample_4 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_sample_5 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_sample_6 VIN pin_a PHI1A VDD VSS seccds_tg
+xs1a_sample_7 VIN pin_a PHI1A VDD VSS seccds_tg
+xs1a_sample_8 VIN pin_a PHI1A VDD VSS seccds_tg
 xs1a_transfer VIN pin_a PHI2 VDD VSS seccds_tg
 xs1b_sample_1 VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_sample_2 VIN pin_b PHI1B VDD VSS seccds_tg
@@ -38,21 +41,27 @@ xs1b_sample_3 VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_sample_4 VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_sample_5 VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_sample_6 VIN pin_b PHI1B VDD VSS seccds_tg
+xs1b_sample_7 VIN pin_b PHI1B VDD VSS seccds_tg
+xs1b_sample_8 VIN pin_b PHI1B VDD VSS seccds_tg
 xs1b_transfer VIN pin_b PHI2 VDD VSS seccds_tg
 
-* reference-plate switches S1ae and S1be, six gates each
+* reference-plate switches S1ae and S1be, eight gates each
 xs1ae_1 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1ae_2 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1ae_3 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1ae_4 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1ae_5 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1ae_6 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
+xs1ae_7 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
+xs1ae_8 ref_a OTA_OUT PHI1A_BOT VDD VSS seccds_tg
 xs1be_1 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 xs1be_2 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 xs1be_3 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 xs1be_4 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 xs1be_5 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 xs1be_6 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
+xs1be_7 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
+xs1be_8 ref_b VREF PHI1B_BOT VDD VSS seccds_tg
 
 * island switches S2a and S2b, a matched pair
 xs2a ref_a c2_a PHI2 VDD VSS seccds_tg

@@ -17,7 +17,7 @@ proc near {a b tolerance} {
 # tail the output's distance from its final value when phi3 starts (V), and tau
 # the time constant of that tail (s).
 proc synthetic {case_list args} {
-    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 adc_offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6}
+    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 adc_offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6 kick 0.0}
     array set option $args
     set half $cases::half_clock
     set vref 0.9
@@ -43,14 +43,18 @@ proc synthetic {case_list args} {
         set phi3 [expr {$h >= 20 && $h < 25 ? 1.8 : 0.0}]
         set valid [expr {$h >= 22 && $h < 24 ? 1.8 : 0.0}]
         set vin [expr {$h < 8 ? $level : $level + $dv}]
+        # S1ae's kick on the pin for 2 us after it opens
+        if {$h >= 4.99 && $h < 5.07 && $phi1a_bot == 0} {
+            set vin [expr {$vin + $option(kick)}]
+        }
         set target [expr {$vref - $option(sign) * $option(gain) * $dv + $option(offset)}]
         if {$h >= 20 && $h < 25} {
             # settle exponentially from phi3's start, or ring about the target
-            # with a period of a half clock
+            # with a period of 20 us
             set since [expr {($h - 20) * $half}]
             set remaining [expr {$option(tail) * exp(-$since / $option(tau))}]
             if {$option(ring)} {
-                set remaining [expr {$remaining * cos(2 * acos(-1) * $since / $half)}]
+                set remaining [expr {$remaining * cos(2 * acos(-1) * $since / (0.8 * $half))}]
             }
             set output [expr {$target + $remaining}]
         } elseif {$h >= 25 && $h < 99} {
@@ -93,23 +97,26 @@ check "settled output reads no settling" {[near [measure::settle_mv [lindex $sam
 set doubled [measure::conversions [synthetic $pair gain 4.8] 2 $cases::half_clock]
 check "a doubled gain reads 4.8" {[near [lindex [measure::gains $pair $doubled] 0] 4.8 1e-9]}
 check "a doubled gain reads 10 mV of error at 10 mV" {[near [measure::error_mv [lindex $doubled 0]] 10.0 1e-6]}
+set kicked [measure::conversions [synthetic $pair kick 50e-6] 2 $cases::half_clock]
+check "a plate switch's kick after it opens is not the pin's level" {[near [dict get [lindex $kicked 0] va] 0.9 1e-9]}
+check "nor part of the pin's step" {[near [dict get [lindex $kicked 0] dv] 0.010 1e-9]}
 set swapped [measure::conversions [synthetic $pair sign -1] 2 $cases::half_clock]
 check "a non-inverting output reads 20 mV of error at 10 mV" {[near [measure::error_mv [lindex $swapped 0]] 20.0 1e-6]}
 
-# settling tails with a 0.5 ms time constant, 0.82 of the start left at the last sample
+# settling tails with a 0.5 ms time constant, 0.83 of the start left at the last sample
 # The last quarter clock moves such a tail by 2.5% only.
 set tail [measure::conversions [synthetic $pair tail 1.2e-3 tau 0.5e-3] 2 $cases::half_clock]
-check "a 1.2 mV tail of 0.5 ms reads 0.410 mV input-referred" {[near [measure::settle_mv [lindex $tail 0]] 0.4099 0.008]}
+check "a 1.2 mV tail of 0.5 ms reads 0.415 mV input-referred" {[near [measure::settle_mv [lindex $tail 0]] 0.4145 0.008]}
 set double_tail [measure::conversions [synthetic $pair tail 2.4e-3 tau 0.5e-3] 2 $cases::half_clock]
-check "a 2.4 mV tail of 0.5 ms reads 0.820 mV" {[near [measure::settle_mv [lindex $double_tail 0]] 0.8197 0.016]}
+check "a 2.4 mV tail of 0.5 ms reads 0.829 mV" {[near [measure::settle_mv [lindex $double_tail 0]] 0.8290 0.016]}
 set falling_tail [measure::conversions [synthetic $pair tail -1.2e-3 tau 0.5e-3] 2 $cases::half_clock]
-check "a tail from below reads the same as one from above" {[near [measure::settle_mv [lindex $falling_tail 0]] 0.4099 0.008]}
+check "a tail from below reads the same as one from above" {[near [measure::settle_mv [lindex $falling_tail 0]] 0.4145 0.008]}
 set fast_tail [measure::conversions [synthetic $pair tail 0.5 tau 2e-6] 2 $cases::half_clock]
 check "a 0.5 V step with a 2 us time constant reads settled" {[measure::settle_mv [lindex $fast_tail 0]] < 0.001}
 set slow_tail [measure::conversions [synthetic $pair tail 12e-3 tau 10e-3] 2 $cases::half_clock]
-check "a 10 ms tail reads 49 times its last movement" {[near [measure::settle_mv [lindex $slow_tail 0]] [expr {49 * 12e-3 * exp(-87e-6 / 10e-3) * (1 - exp(-12.5e-6 / 10e-3)) / 2.4 * 1e3}] 0.01]}
+check "a 10 ms tail reads 49 times its last movement" {[near [measure::settle_mv [lindex $slow_tail 0]] [expr {49 * 12e-3 * exp(-81.25e-6 / 10e-3) * (1 - exp(-12.5e-6 / 10e-3)) / 2.4 * 1e3}] 0.01]}
 set ringing [measure::conversions [synthetic $pair tail 1e-3 tau 30e-6 ring 1] 2 $cases::half_clock]
-check "a ringing output reads its larger step" {[near [measure::settle_mv [lindex $ringing 0]] [expr {1e-3 * (exp(-74.5 / 30) * abs(cos(acos(-1) * 74.5 / 12.5)) + exp(-87.0 / 30) * abs(cos(acos(-1) * 87.0 / 12.5))) / 2.4 * 1e3}] 0.002]}
+check "a ringing output reads its larger step" {[near [measure::settle_mv [lindex $ringing 0]] [expr {1e-3 * (exp(-68.75 / 30) * abs(cos(acos(-1) * 68.75 / 10)) + exp(-81.25 / 30) * abs(cos(acos(-1) * 81.25 / 10))) / 2.4 * 1e3}] 0.002]}
 
 # the pair in either order
 set reversed [cases::read [file join $here cases pair_10mv_reversed.cases]]
@@ -126,9 +133,7 @@ check "phi1a rises one half clock into each conversion" {[near [lindex $rises 0]
 check "phi1a falls six half clocks after it rose" {[near [expr {[lindex $falls 0] - [lindex $rises 0]}] [expr {6 * $cases::half_clock}] 1e-6]}
 
 # bench checks
-measure::check_stimulus $table $pair $samples
-incr passed
-puts "pass  a correct stimulus passes its own check"
+check "a correct stimulus passes its own check" {[catch {measure::check_stimulus $table $pair $samples}] == 0}
 fails "a step 3% short fails" {
     set short [synthetic $pair step_scale 0.97]
     measure::check_stimulus $short $pair [measure::conversions $short 2 $cases::half_clock]

@@ -25,7 +25,9 @@ def render(gds, png, layers):
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if not os.path.exists(layers):
         sys.exit(f"no layer properties at {layers}")
     for cell in CELLS:
