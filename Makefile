@@ -9,7 +9,7 @@ endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := seccds_ota seccds_bias seccds_tg
 
-.PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window linearity test unit-tests signoff pending clean
+.PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window first-conversion linearity test unit-tests signoff pending clean
 
 all: seq stimulus
 
@@ -50,7 +50,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
 
 # bench stimulus from the case lists
-stimulus: $(foreach run,conv func mismatch long_window,benches/$(run)_stimulus.inc)
+stimulus: $(foreach run,conv func mismatch long_window first_conversion,benches/$(run)_stimulus.inc)
 
 benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
 	tclsh benches/stimulus.tcl $< > $@
@@ -61,7 +61,7 @@ conversion: all layout
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
 # records outside CI, written to doc/records
-crossings mismatch long-window linearity: all layout
+crossings mismatch long-window first-conversion linearity: all layout
 	tclsh benches/records.tcl $(subst -,_,$@)
 
 # the project's own tests, then the sign-off

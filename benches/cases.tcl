@@ -4,6 +4,7 @@ namespace eval cases {
     # half clock of the 20 kHz bench clock
     variable half_clock 25e-6
     # first trigger, 10 us after a rising clock edge, once EN has been high for 4 clocks
+    variable ready_trigger 310e-6
     variable first_trigger 310e-6
     # stimulation window in clocks, from the case list
     variable window 10
@@ -21,7 +22,10 @@ proc cases::read {path} {
     set lines [split [::read $handle] \n]
     close $handle
     variable window
+    variable ready_trigger
+    variable first_trigger
     set window ""
+    set first_trigger $ready_trigger
     set result {}
     set number 0
     foreach line $lines {
@@ -34,6 +38,14 @@ proc cases::read {path} {
                 error "$path line $number is not a window of 0 to 255 clocks: $line"
             }
             set window $value
+            continue
+        }
+        if {[lindex $line 0] eq "idle"} {
+            set value [lindex $line 1]
+            if {[llength $line] != 2 || ![string is double -strict $value] || $value < 0 || $value > 1000} {
+                error "$path line $number is not an idle time of 0 to 1000 ms: $line"
+            }
+            set first_trigger [expr {$ready_trigger + $value * 1e-3}]
             continue
         }
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] \

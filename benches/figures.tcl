@@ -31,10 +31,11 @@ proc main {argv} {
         conv {
             foreach case $case_list sample $samples {
                 lassign $case level dv
-                puts [format "level %.2f V step %+7.1f mV: pin %+9.4f mV, reading %+9.4f mV, at VOUT %+9.4f mV, error %.4f mV, settling %.4f mV" \
+                puts [format "level %.2f V step %+7.1f mV: pin %+9.4f mV, reading %+9.4f mV, at VOUT %+9.4f mV, error %.4f mV, settling %.4f mV, pin moved %.2f mV as S1a closed" \
                     $level [expr {$dv * 1e3}] [expr {[dict get $sample dv] * 1e3}] \
                     [measure::reading_mv $sample] [measure::output_reading_mv $sample] \
-                    [measure::error_mv $sample] [measure::settle_mv $sample]]
+                    [measure::error_mv $sample] [measure::settle_mv $sample] \
+                    [expr {[measure::pin_kick $table [dict get $sample start] $cases::half_clock] * 1e3}]]
             }
             foreach gain [measure::gains $case_list $samples] { report gain $gain }
             foreach sample $samples { report err_mv [measure::error_mv $sample] }

@@ -136,6 +136,21 @@ proc measure::conversions {table count half_clock} {
     return $result
 }
 
+# Largest move of the pin in the half clock after S1a closes, against its level
+# 1 us before, in V
+proc measure::pin_kick {table start half_clock} {
+    variable lead
+    set base [at $table vin [expr {$start - $lead}]]
+    set stop [expr {$start + $half_clock}]
+    set largest 0.0
+    foreach time [dict get $table time] value [dict get $table vin] {
+        if {$time < $start} continue
+        if {$time > $stop} break
+        set largest [expr {max($largest, abs($value - $base))}]
+    }
+    return $largest
+}
+
 # Check that the bench stimulator made the step that was asked for
 proc measure::check_stimulus {table cases samples} {
     variable rail

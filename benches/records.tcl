@@ -107,6 +107,27 @@ proc long_window {} {
     write_record long_window "Longest window" $text
 }
 
+# First conversions after power-up: C1's plates float until S1a first closes
+proc first_conversion {} {
+    global config
+    set text "Two conversions of +-100 mV from 0.9 V through 1.1 uF and 5 kohm, the first triggered 20 ms after power-up, at each corner. Until S1a first closes, C1a's and C1b's plates float and drift with the switches' leakage, so the first closing pulls the pin through the tissue resistance. Each line gives the largest move of the pin in the half clock after S1a closes.\n\n"
+    foreach corner {tt ss_cold ff_hot} {
+        set folder build/records/first_conversion_$corner
+        set output [simulate $config conv -D run=first_conversion --corner $corner --samples 0 --out $folder]
+        set handle [open $folder/spec/conv/$corner/post.log r]
+        set conversions {}
+        foreach line [split [read $handle] \n] {
+            if {[string match "level *" $line]} { lappend conversions $line }
+        }
+        close $handle
+        if {[llength $conversions] != 2} {
+            error "the run at $corner printed [llength $conversions] conversions, not 2"
+        }
+        append text "## $corner\n\n[block $conversions]\n[block [summary $output]]\n"
+    }
+    write_record first_conversion "First conversions after power-up" $text
+}
+
 # Linearity: the model, with its parameters from this corner's block simulations,
 # converts -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V
 proc linearity {} {
@@ -161,8 +182,8 @@ proc linearity {} {
     write_record linearity "Linearity from the model" $text
 }
 
-if {[llength $argv] != 1 || [lindex $argv 0] ni {crossings mismatch long_window linearity}} {
-    puts stderr "usage: records.tcl crossings|mismatch|long_window|linearity"
+if {[llength $argv] != 1 || [lindex $argv 0] ni {crossings mismatch long_window first_conversion linearity}} {
+    puts stderr "usage: records.tcl crossings|mismatch|long_window|first_conversion|linearity"
     exit 2
 }
 if {[catch {[lindex $argv 0]} message]} {

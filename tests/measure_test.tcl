@@ -17,7 +17,7 @@ proc near {a b tolerance} {
 # tail the output's distance from its final value when phi3 starts (V), and tau
 # the time constant of that tail (s).
 proc synthetic {case_list args} {
-    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 adc_offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6 kick 0.0}
+    array set option {gain 2.4 sign 1 tail 0.0 tau 1e-3 ring 0 offset 0.0 adc_offset 0.0 drive_peak 3.0 step_scale 1.0 supply 17e-6 kick 0.0 pull 0.0}
     array set option $args
     set half $cases::half_clock
     set vref 0.9
@@ -43,6 +43,10 @@ proc synthetic {case_list args} {
         set phi3 [expr {$h >= 20 && $h < 25 ? 1.8 : 0.0}]
         set valid [expr {$h >= 22 && $h < 24 ? 1.8 : 0.0}]
         set vin [expr {$h < 8 ? $level : $level + $dv}]
+        # the pin pulled by a charged C1a for 2 us after S1a closes
+        if {$h >= 1.01 && $h < 1.09} {
+            set vin [expr {$vin - $option(pull)}]
+        }
         # S1ae's kick on the pin for 2 us after it opens
         if {$h >= 4.99 && $h < 5.07 && $phi1a_bot == 0} {
             set vin [expr {$vin + $option(kick)}]
@@ -100,6 +104,11 @@ check "a doubled gain reads 10 mV of error at 10 mV" {[near [measure::error_mv [
 set kicked [measure::conversions [synthetic $pair kick 50e-6] 2 $cases::half_clock]
 check "a plate switch's kick after it opens is not the pin's level" {[near [dict get [lindex $kicked 0] va] 0.9 1e-9]}
 check "nor part of the pin's step" {[near [dict get [lindex $kicked 0] dv] 0.010 1e-9]}
+set pulled_table [synthetic $pair pull 0.3]
+set pulled [measure::conversions $pulled_table 2 $cases::half_clock]
+check "a 0.3 V pull as S1a closes reads 0.3 V" {[near [measure::pin_kick $pulled_table [dict get [lindex $pulled 0] start] $cases::half_clock] 0.3 1e-9]}
+check "and a still pin reads none" {[near [measure::pin_kick $table [dict get [lindex $samples 0] start] $cases::half_clock] 0.0 1e-12]}
+check "the pull is not the pin's level" {[near [dict get [lindex $pulled 0] va] 0.9 1e-9]}
 set swapped [measure::conversions [synthetic $pair sign -1] 2 $cases::half_clock]
 check "a non-inverting output reads 20 mV of error at 10 mV" {[near [measure::error_mv [lindex $swapped 0]] 20.0 1e-6]}
 
@@ -154,6 +163,11 @@ cases::read [file join $here cases pair_10mv.cases]
 check "a window of 0 runs one clock, so a slot is 19 clocks" {[near [cases::slot] 0.95e-3 1e-12]}
 set cases::window 255
 check "a window of 255 makes a slot of 273 clocks" {[near [cases::slot] 13.65e-3 1e-12]}
+cases::read [file join $here cases idle_20ms.cases]
+check "an idle of 20 ms moves the first trigger to 20.31 ms" {[near [cases::trigger 0] 20.31e-3 1e-12]}
+cases::read [file join $here cases pair_10mv.cases]
+check "and the next list starts at 0.31 ms again" {[near [cases::trigger 0] 0.31e-3 1e-12]}
+fails "an idle time with a unit fails" {cases::read [file join $here cases bad_idle.cases]} "*not an idle time*"
 fails "a case with no step fails" {cases::read [file join $here cases no_step.cases]} "*no step*"
 fails "a missing conversion fails" {measure::conversions $table 3 $cases::half_clock} "*edges where 3 conversions*"
 fails "a flat logic column fails" {
