@@ -15,7 +15,7 @@ xcaps pin_a ref_a pin_b ref_b c2_a c2_b s n3 c3z_s c3z_n 0 seccds_caps
 
 .control
 set num_threads=1
-set ports = ( pin_a ref_a pin_b ref_b c2_a c2_b s n3 )
+set ports = ( pin_a ref_a pin_b ref_b c2_a c2_b s n3 c3z_s c3z_n )
 
 * Read one column of the capacitance matrix a run from the port currents.
 * A held port's current is its coupling to the driven port, and the driven port's

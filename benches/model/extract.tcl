@@ -2,7 +2,8 @@
 
 namespace eval model {
     variable pi 3.141592653589793
-    variable ports {pin_a ref_a pin_b ref_b c2_a c2_b s n3}
+    variable ports {pin_a ref_a pin_b ref_b c2_a c2_b s n3 c3z_s c3z_n}
+    variable controls {phi1a phi1a_bot phi1b phi1b_bot phi2 phi3 phi_az phi_c2 zmode}
 }
 
 # Collect the 'name = number' lines of a simulation log
@@ -36,9 +37,10 @@ proc model::pick {figures names} {
 }
 
 # Capacitor array from its capacitance matrix
-# C1a, C1b, C2 and C3 are the couplings across each capacitor. Island a's load is
-# ref_a's capacitance to ground, and c2_a's goes with C2's plate A', which joins S
-# in phi3; likewise for island b.
+# C1a, C1b, C2, C3 and C3z are the couplings across each capacitor. Island a's load
+# is ref_a's capacitance to ground, and c2_a's goes with C2's plate A', which joins S
+# in phi3; likewise for island b. C3z's capm plate (c3z_s) joins S in the impedance
+# mode, so its load is kept as cz.
 proc model::capacitances {figures} {
     variable ports
     set names {}
@@ -50,7 +52,7 @@ proc model::capacitances {figures} {
     }
     set c [pick $figures $names]
     set coupling [dict create \
-        c1a {pin_a ref_a} c1b {pin_b ref_b} c2 {c2_a c2_b} c3 {s n3}]
+        c1a {pin_a ref_a} c1b {pin_b ref_b} c2 {c2_a c2_b} c3 {s n3} c3z {c3z_s c3z_n}]
     set result {}
     dict for {name pair} $coupling {
         lassign $pair first second
@@ -61,7 +63,7 @@ proc model::capacitances {figures} {
         }
         dict set result $name [expr {0.5 * ($forward + $backward)}]
     }
-    foreach {name port} {cpa ref_a cpa2 c2_a cpb ref_b cpb2 c2_b cs s} {
+    foreach {name port} {cpa ref_a cpa2 c2_a cpb ref_b cpb2 c2_b cs s cz c3z_s} {
         set value [dict get $c cap_${port}_ground]
         if {$value < -1e-18} {
             error [format "%s reads a negative load of %.4g F" $port $value]
@@ -83,8 +85,11 @@ proc model::top_loads {text terminal} {
         error "seccds_core has no seccds_caps instance"
     }
     variable ports
+    if {[llength $nodes] != [llength $ports] + 1} {
+        error "seccds_caps has [llength $nodes] nodes in seccds_core, expected [expr {[llength $ports] + 1}]"
+    }
     set net_port {}
-    foreach port $ports net [lrange $nodes 0 7] {
+    foreach port $ports net [lrange $nodes 0 end-1] {
         dict set net_port [string tolower $net] $port
     }
     set loads {}
@@ -113,29 +118,81 @@ proc model::top_loads {text terminal} {
     return $loads
 }
 
+# Switches on each control of the top level
+# The hold switches run from the mode inverter's output (zmode_b), so they count
+# with ZMODE. A switch on any other net is an error, since the model would not
+# charge its edges.
+proc model::gate_counts {text} {
+    variable controls
+    if {![regexp -nocase {\.subckt\s+seccds_core\s.*?\.ends} $text core]} {
+        error "no seccds_core in the top level"
+    }
+    set core [string map [list "\n+" " "] $core]
+    set counts {}
+    foreach control $controls { dict set counts gates_$control 0 }
+    foreach line [split [string tolower $core] \n] {
+        if {![regexp {^(x\S+)\s+\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+seccds_tg\s*$} $line -> name control]} continue
+        if {$control eq "zmode_b"} { set control zmode }
+        if {$control ni $controls} {
+            error "switch $name is on $control, which the model does not drive"
+        }
+        dict incr counts gates_$control
+    }
+    dict for {name count} $counts {
+        if {$count == 0} {
+            error "no switch on [string range $name 6 end] in seccds_core"
+        }
+    }
+    return $counts
+}
+
+# Charge of one switch's control edge, from the supply bench's PHI3 edge
+proc model::switch_charge {supply gates} {
+    set q_edge [dict get [pick $supply q_edge] q_edge]
+    set switches [dict get [pick $gates gates_phi3] gates_phi3]
+    set result [dict remove $supply q_edge]
+    dict set result q_gate [expr {$q_edge / $switches}]
+    return $result
+}
+
 # Add the top level's loads to the array's island and summing-node loads
+# The mode switches' terminals on S count in both modes, and those on c3z_s
+# (xsz_s and the hold switch xszh_s) join S with C3z in the impedance mode.
 proc model::with_top_loads {array loads} {
-    foreach {name port} {cpa ref_a cpa2 c2_a cpb ref_b cpb2 c2_b cs s} {
+    foreach {name port} {cpa ref_a cpa2 c2_a cpb ref_b cpb2 c2_b cs s cz c3z_s} {
         dict set array $name [expr {[dict get $array $name] + [dict get $loads $port]}]
     }
     return $array
 }
 
 # OTA gain from the autozero loop, which is at unity feedback, and the closed-loop
-# time constants of the phi3 and autozero loops, from the stability bench
-# The phi3 loop's own gain at 1 Hz is not used, because its bench holds the summing
-# node's level through 1 Tohm, which lowers the gain there.
+# time constants of the phi3 loop in each mode and of the autozero loop, from the
+# stability bench
+# The phi3 loops' own gains at 1 Hz are not used, because the bench holds the
+# summing node's level through 1 Tohm, which lowers the gain there.
 proc model::loops {figures} {
     variable pi
-    set f [pick $figures {ota_a0_db phi3_ugf_hz ota_ugf_hz}]
+    set f [pick $figures {ota_a0_db phi3_ugf_hz phi3_z_ugf_hz ota_ugf_hz}]
     dict with f {
-        if {$phi3_ugf_hz <= 0 || $ota_ugf_hz <= 0} {
+        if {$phi3_ugf_hz <= 0 || $phi3_z_ugf_hz <= 0 || $ota_ugf_hz <= 0} {
             error "a loop has no positive unity-gain frequency"
         }
         return [dict create \
             ota_gain [expr {10.0 ** ($ota_a0_db / 20.0)}] \
             tau_amplify [expr {1.0 / (2.0 * $pi * $phi3_ugf_hz)}] \
+            tau_amplify_z [expr {1.0 / (2.0 * $pi * $phi3_z_ugf_hz)}] \
             tau_autozero [expr {1.0 / (2.0 * $pi * $ota_ugf_hz)}]]
+    }
+}
+
+# Gain magnitude of the capacitor ratio alone, C1 C2/(C3 (2 C2 + C1)) with C1 the
+# mean of C1a and C1b, and C3 + C3z as the feedback in the impedance mode
+proc model::ratio_gain {array impedance} {
+    set c [pick $array {c1a c1b c2 c3 c3z}]
+    dict with c {
+        set c1 [expr {0.5 * ($c1a + $c1b)}]
+        set feedback [expr {$impedance ? $c3 + $c3z : $c3}]
+        return [expr {$c1 * $c2 / ($feedback * (2.0 * $c2 + $c1))}]
     }
 }
 
@@ -144,6 +201,18 @@ proc model::loops {figures} {
 proc model::offset_left {figures c3} {
     set charge [expr {[dict get [pick $figures float_fc] float_fc] * 1e-15}]
     return [expr {-$charge / $c3}]
+}
+
+# Require a model reading to lie within the tolerance of the model's own settled value
+# A reading that strays shows that the sequencer did not sample, transfer or amplify
+# as the model's equations assume.
+proc model::check_settled {run name expected_name tolerance} {
+    set values [pick $run [list $name $expected_name]]
+    set reading [dict get $values $name]
+    set expected [dict get $values $expected_name]
+    if {abs($reading - $expected) > $tolerance} {
+        error [format "%s is %.9f V where the model settles at %.9f V" $name $reading $expected]
+    }
 }
 
 # Difference of two output levels, in mV
@@ -191,10 +260,13 @@ proc model::deck {path root cells header netlist target} {
 # Parameter list of the model, as the testbench's define
 proc model::parameter_define {parameters} {
     set names {
-        c1a C1A c1b C1B c2 C2 c3 C3 cpa CPA cpb CPB cpa2 CPA2 cpb2 CPB2 cs CS
-        ota_gain OTA_GAIN tau_amplify TAU_AMPLIFY tau_autozero TAU_AUTOZERO
+        c1a C1A c1b C1B c2 C2 c3 C3 c3z C3Z cpa CPA cpb CPB cpa2 CPA2 cpb2 CPB2 cs CS cz CZ
+        ota_gain OTA_GAIN tau_amplify TAU_AMPLIFY tau_amplify_z TAU_AMPLIFY_Z tau_autozero TAU_AUTOZERO
         vos_ota VOS_OTA vos_buf VOS_BUF vos_left VOS_LEFT
         idd_disabled IDD_DISABLED idd_enabled IDD_ENABLED q_gate Q_GATE t_start T_START
+        gates_phi1a GATES_PHI1A gates_phi1a_bot GATES_PHI1A_BOT gates_phi1b GATES_PHI1B
+        gates_phi1b_bot GATES_PHI1B_BOT gates_phi2 GATES_PHI2 gates_phi3 GATES_PHI3
+        gates_phi_az GATES_PHI_AZ gates_phi_c2 GATES_PHI_C2 gates_zmode GATES_ZMODE
     }
     set items {}
     foreach {key name} $names {

@@ -11,6 +11,12 @@ proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Pin step of the impedance-mode run (V)
+set step_z 0.4
+
+# Largest distance of a model reading from the model's own settled value (V)
+set settled_tolerance 10e-6
+
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; the sign-off runs this bench"
@@ -51,8 +57,9 @@ proc main {} {
     set terminal [dict get [model::pick [model::figures [simulate switch benches/model/switch.sp]] \
         switch_terminal] switch_terminal]
     set channel [open [file join $root ip seccds.spice]]
-    set loads [model::top_loads [read $channel] $terminal]
+    set top_level [read $channel]
     close $channel
+    set loads [model::top_loads $top_level $terminal]
     dict for {port load} $loads {
         puts [format "top-level load on %-6s %.4g F" $port $load]
     }
@@ -60,12 +67,15 @@ proc main {} {
     set parameters [dict merge $parameters [model::loops [model::figures [simulate stab benches/stab.sp]]]]
     dict set parameters vos_left \
         [model::offset_left [model::figures [simulate inject benches/inject.sp]] [dict get $parameters c3]]
+    set gates [model::gate_counts $top_level]
     set supply [model::pick [model::figures [simulate supply benches/model/supply.sp]] \
-        {idd_disabled idd_enabled q_gate vos_ota vos_buf t_start}]
-    set parameters [dict merge $parameters $supply]
+        {idd_disabled idd_enabled q_edge vos_ota vos_buf t_start}]
+    set parameters [dict merge $parameters [model::switch_charge $supply $gates] $gates]
     dict for {name value} $parameters {
         puts [format "model parameter %-13s %.6g" $name $value]
     }
+    puts [format "capacitor ratio: gain %.6g, %.6g in the impedance mode" \
+        [model::ratio_gain $parameters 0] [model::ratio_gain $parameters 1]]
 
     # Convert +100 mV on the transistors
     simulate transistors benches/func.sp
@@ -85,21 +95,27 @@ proc main {} {
     puts $channel "// written by benches/model/model.tcl from the block simulations of this run"
     puts $channel [model::parameter_define $parameters]
     close $channel
+    # Compile in the run's folder, because Icarus takes an included file from the
+    # working directory ahead of the -I folders.
     puts "compiling the model"
-    exec iverilog -g2012 -I $work -I [file join $root benches model] -o [file join $work model.vvp] \
-        [file join $root benches model model_tb.sv] [file join $root model seccds_model.sv] \
-        [file join $root rtl seccds_seq.sv] 2>@1
+    exec sh -c {cd "$1" && shift && exec iverilog "$@"} sh $work -g2012 -I $work -I [file join $root benches model] \
+        -o [file join $work model.vvp] [file join $root benches model model_tb.sv] \
+        [file join $root model seccds_model.sv] [file join $root rtl seccds_seq.sv] 2>@1
     puts "running the model"
     set log [exec vvp -n [file join $work model.vvp] \
-        +va=[dict get $sample va] +vb=[dict get $sample vb] +vref=$vref +window=$window]
+        +va=[dict get $sample va] +vb=[dict get $sample vb] +vref=$vref +window=$window +step_z=$::step_z]
     foreach line [split $log \n] { puts "  [string map {{ = } {: }} $line]" }
-    set run [model::pick [model::figures $log] {vout_valid violations idd_ua}]
+    set run [model::pick [model::figures $log] \
+        {vout_valid expected_vout vout_valid_z expected_vout_z violations idd_ua}]
     if {[dict get $run violations] != 0} {
         error "the model saw [dict get $run violations] control states that it does not cover"
     }
+    model::check_settled $run vout_valid expected_vout $::settled_tolerance
+    model::check_settled $run vout_valid_z expected_vout_z $::settled_tolerance
 
     puts [format "transistors: VOUT %.6f V at VALID, model %.6f V" $transistor_vout [dict get $run vout_valid]]
     report model_gain [expr {([dict get $run vout_valid] - $vref) / -[dict get $sample dv]}]
+    report model_gain_z [expr {([dict get $run vout_valid_z] - $vref) / -$::step_z}]
     report model_idd_ua [dict get $run idd_ua]
     report diff_mv [model::diff_mv [dict get $run vout_valid] $transistor_vout]
 }

@@ -9,18 +9,19 @@ rreference reference vref 200
 vpin pin 0 {vref}
 rtissue pin vin 2k
 
-* EN low, then high at 200 us; phi1a rises at 700 us and falls at 725 us
+* EN low, then high at 200 us; phi3 rises at 700 us and falls at 725 us
+* PHI3 drives S3, and the model bench divides the edge's charge by the switches on it.
 venable enable 0 pwl(0 0 200u 0 200.05u {vdd})
 renable enable en 1k
 vlow low 0 0
 vhigh high 0 {vdd}
 vtoggle toggle 0 pwl(0 0 700u 0 700.05u {vdd} 725u {vdd} 725.05u 0)
-rphi1a toggle phi1a 200
+rphi1a low phi1a 200
 rphi1a_bot low phi1a_bot 200
 rphi1b low phi1b 200
 rphi1b_bot low phi1b_bot 200
 rphi2 low phi2 200
-rphi3 low phi3 200
+rphi3 toggle phi3 200
 rphi_az high phi_az 200
 rphi_c2 high phi_c2 200
 
@@ -63,7 +64,7 @@ if ota_final = -1 or vout_final = -1 or vref_final = -1
   quit 1
 end
 
-* start-up: the last time before phi1a toggles that the OTA output is 1 mV from its
+* start-up: the last time before phi3 toggles that the OTA output is 1 mV from its
 * final level
 let start_error = abs(v(ota_out) - ota_final)
 let start_s = -1
@@ -73,7 +74,7 @@ if start_s = -1
   quit 1
 end
 
-* A falling control edge recharges its inverter's output from the supply, and a
+* A falling control edge recharges its inverters' outputs from the supply, and a
 * rising one draws nothing from it, so half the charge of one falling edge above
 * the enabled current is each edge's share.
 let edge_c = -1
@@ -84,13 +85,13 @@ if edge_c = -1
 end
 let idd_disabled = abs(disabled_a)
 let idd_enabled = abs(enabled_a)
-let q_gate = abs(edge_c - switch_enabled_a * 2u) / 2
+let q_edge = abs(edge_c - switch_enabled_a * 2u) / 2
 let vos_ota = ota_final - vref_final
 let vos_buf = vout_final - ota_final
 let t_start = start_s - 200u
 echo "idd_disabled = $&idd_disabled"
 echo "idd_enabled = $&idd_enabled"
-echo "q_gate = $&q_gate"
+echo "q_edge = $&q_edge"
 echo "vos_ota = $&vos_ota"
 echo "vos_buf = $&vos_buf"
 echo "t_start = $&t_start"
