@@ -143,9 +143,13 @@ proc linearity {} {
         if {[llength $parameters] != 1} {
             error "the model bench left no parameters at $corner:\n$output"
         }
-        set work [file dirname [lindex $parameters 0]]
-        exec iverilog -g2012 -I $work -I benches/model -o $work/linearity.vvp benches/model/linearity_tb.sv \
-            model/seccds_model.sv rtl/seccds_seq.sv 2>@1
+        set work [file normalize [file dirname [lindex $parameters 0]]]
+        # Compile in the run's folder, because Icarus takes an included file from the
+        # working folder ahead of every -I folder.
+        set root [pwd]
+        exec sh -c {cd "$1" && shift && exec iverilog "$@"} sh $work -g2012 -I $work -I $root/benches/model \
+            -o $work/linearity.vvp $root/benches/model/linearity_tb.sv \
+            $root/model/seccds_model.sv $root/rtl/seccds_seq.sv 2>@1
         puts "sweeping at $corner"
         set vref 0.9
         set log [exec vvp -n $work/linearity.vvp +vref=$vref]
