@@ -130,3 +130,15 @@ The noise estimate read 292.7 uVrms at ff_hot against the 100 uVrms stretch row.
 | 3 | try 2, Miller capacitor 10.5 pF with 20 kohm, source degeneration of the bias, tail and sinks, 8 pF bias filter, input pair 4/8, buffer Miller capacitor 2 pF | 156.4 | 121.5 | 176.3 |
 
 Figures are uVrms from schematic runs of the noise bench. No try broke a row. Try 3 doubles the OTA's area and slows the phi3 loop 3.6 times at ss_cold. Try 2 was drawn and reads 203 and 231 uVrms at tt and ff_hot with the extracted OTA. 100 uVrms is out of reach with this architecture within the 25 uA supply row. The capacitors' kT/C alone gives about 85 uVrms at 70 C, which leaves 53 uVrms for every amplifier. The OTA's first stage, sampled four times with output weights of 2.4, 3.6, 1 and 7, contributes about 14 kT/Cc input-referred, so 53 uVrms needs a Miller capacitor of 23 pF or more, and keeping the loop bandwidth with it needs about 40 uA.
+
+## Six sampling gates still lagged the pin by 0.52 us
+
+The impedance mode reads the electrode's resistance low by the sampling path's lag over the blocking capacitor, 0.1% for each 0.18 us at 200 ohm and 0.9 uF. One gate is 212 kohm at 0.9 V at ss_cold, so the track bench (a pin ramp's lag behind C1a and C1b, from the first moment of the transfer function at every pin level) read 2.3 us with the single gates. Six gates on each side of C1 read 0.517 us at a pin of 0.875 V, where both devices of the pin switch are near threshold, and the reference-plate switch, always at 0.9 V, adds 0.23 us at every level. Eight gates on each side read 0.387 us. The gates that are added are open in idle, where a gate leaks 6.5 pA, so the disabled current grows only by the mode hold pair, whose inverters hold their pfets off.
+
+## The plate-switch gates lowered the gain by 0.13%
+
+With eight plate-switch gates on each island, the gain at tt read 2.3968. The added gates load both islands by about 12 fF, which lowers the gain by 0.012% a fF on island a and raises it by 0.005% a fF on island b. Turning two more of C1a's units to the pin side takes 9.1 fF of metal3 plate off island a, and the gain reads 2.3987 to 2.3997 at the three corners.
+
+## The pin's step read a plate switch's kick
+
+After the plate switches grew to eight gates, the conv bench's own check failed at 0.4 V and +1 mV, where the pin stepped 1.045 mV. The pin level was read at the instant PHI1A_BOT falls, and the table's 0.5 us points spread the kick of the opening switch over that instant, 52 uV on a 1 mV step. The pin is now read 1 us before each plate switch opens, which gives 0.993 mV.
