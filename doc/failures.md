@@ -133,7 +133,7 @@ Figures are uVrms from schematic runs of the noise bench. No try broke a row. Tr
 
 ## Six sampling gates still lagged the pin by 0.52 us
 
-The impedance mode reads the electrode's resistance low by the sampling path's lag over the blocking capacitor, 0.1% for each 0.18 us at 200 ohm and 0.9 uF. One gate is 212 kohm at 0.9 V at ss_cold, so the track bench (a pin ramp's lag behind C1a and C1b, from the first moment of the transfer function at every pin level) read 2.3 us with the single gates. Six gates on each side of C1 read 0.517 us at a pin of 0.875 V, where both devices of the pin switch are near threshold, and the reference-plate switch, always at 0.9 V, adds 0.23 us at every level. Eight gates on each side read 0.387 us. The gates that are added are open in idle, where a gate leaks 6.5 pA, so the disabled current grows only by the mode hold pair, whose inverters hold their pfets off.
+The impedance mode reads the electrode's resistance low by the sampling path's lag over the blocking capacitor, 0.1% for each 0.18 us at 200 ohm and 0.9 uF. One gate is 212 kohm at 0.9 V at ss_cold, so the track bench (a pin ramp's lag behind C1a and C1b, from the first moment of the transfer function at every pin level) read 2.3 us with the single gates. Six gates on each side of C1 read 0.517 us at a pin of 0.875 V, where both devices of the pin switch are near threshold, and the reference-plate switch, always at 0.9 V, adds 0.23 us at every level. Eight gates on each side read 0.387 us. The added gates are open in idle, where a gate's inverter leaks 6.5 pA, so the disabled current at ff_hot grows from 83 to 127 nA only through the hold pair of C3z, whose control is high in idle and whose inverters then leak through their off pfets, 21 nA each.
 
 ## The plate-switch gates lowered the gain by 0.13%
 
