@@ -37,5 +37,5 @@ export PRE_CTS_TCL = $(SEQUENCER_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(SEQUENCER_ROOT)/flow/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(SEQUENCER_ROOT)/flow/padding.tcl
 
-# Leave half of the shared machine to other jobs
-export NUM_CORES = 4
+# Leave half of the shared machine to other jobs, unless the caller sets NUM_CORES
+export NUM_CORES ?= 4

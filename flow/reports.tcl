@@ -10,18 +10,21 @@ proc reports::read {path} {
     return $text
 }
 
-# Worst slack in ns of an OpenSTA report holding report_units and report_checks.
-# side is max (setup, recovery) or min (hold, removal).
-proc reports::worst_slack {path side} {
+# Group and slack in ns of every path of an OpenSTA report holding
+# report_units and report_checks. side is max (setup, recovery) or min
+# (hold, removal).
+proc reports::paths {path side} {
     if {$side ni {max min}} { error "no path type $side" }
     set text [read $path]
     if {![regexp -line {^\s*time 1ns\s*$} $text]} { error "$path does not give its time unit as 1ns" }
     if {[regexp -line {^No paths found} $text]} { error "$path has no paths" }
-    set worst ""
+    set found {}
+    set group ""
     set paths 0
-    set slacks 0
     foreach line [split $text \n] {
-        if {[regexp {^Path Type:\s*(\S+)} $line -> type]} {
+        if {[regexp {^Path Group:\s*(.*\S)\s*$} $line -> name]} {
+            set group $name
+        } elseif {[regexp {^Path Type:\s*(\S+)} $line -> type]} {
             if {$type ne $side} { error "$path holds a $type path where $side paths were asked for" }
             incr paths
         } elseif {[string match *slack* $line]} {
@@ -31,13 +34,49 @@ proc reports::worst_slack {path side} {
             if {([string index $slack 0] eq "-") != ($verdict eq "VIOLATED")} {
                 error "slack $slack marked $verdict in $path"
             }
-            incr slacks
-            if {$worst eq "" || $slack < $worst} { set worst $slack }
+            if {$group eq ""} { error "a slack in $path has no path group" }
+            lappend found $group $slack
+            set group ""
         }
     }
-    if {$worst eq ""} { error "no slack in $path" }
+    set slacks [expr {[llength $found] / 2}]
+    if {$slacks == 0} { error "no slack in $path" }
     if {$slacks != $paths} { error "$path has $paths paths but $slacks slacks" }
+    return $found
+}
+
+# Worst slack in ns of a report, over every path
+proc reports::worst_slack {path side} {
+    set slacks {}
+    foreach {group slack} [paths $path $side] { lappend slacks $slack }
+    return [worst $slacks]
+}
+
+# Worst slack in ns of each path group of a report, as a dictionary
+proc reports::group_slacks {path side} {
+    set worst [dict create]
+    foreach {group slack} [paths $path $side] {
+        if {![dict exists $worst $group] || $slack < [dict get $worst $group]} {
+            dict set worst $group $slack
+        }
+    }
     return $worst
+}
+
+# Worst slack in ns of one path group, which the report must hold
+proc reports::group_slack {path side group} {
+    set worst [group_slacks $path $side]
+    if {![dict exists $worst $group]} { error "$path has no path in the group $group" }
+    return [dict get $worst $group]
+}
+
+# Slack in ns of a max_delay bound's own report, whose every path must be
+# in the path delay group
+proc reports::bound_slack {path} {
+    set worst [group_slacks $path max]
+    set others [lsearch -all -inline -not -exact [dict keys $worst] "path delay"]
+    if {[llength $others]} { error "$path holds paths of the groups [join $others {, }] beside the bound" }
+    return [dict get $worst "path delay"]
 }
 
 # The least of several slacks, as read

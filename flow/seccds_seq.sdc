@@ -21,15 +21,21 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Budget the ports against the mean clock arrival
+# window is taken on the rising edge where a conversion starts, and zmode on
+# the falling edge before it, which makes zmode a half-clock path. en passes a
+# two-flop synchroniser, so it needs no budget for correct capture, but it
+# keeps one because that costs nothing at a 50 us period.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 [all_inputs -no_clocks]
 set_input_delay {*}$outside -min 0.1 [all_inputs -no_clocks]
 set_output_delay {*}$outside -max 2.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# Every output is rise_q ^ fall_q, so it changes on either clock edge and must
-# settle before the opposite one. Budget it against the falling edge too, so
-# that every path to an output gets its half-clock check.
+# The controls, STIM, VALID, BUSY and PHASE are rise_q ^ fall_q, so they
+# change on either clock edge and must settle before the opposite one. Budget
+# every output against the falling edge too, so that every path to an output
+# gets its half-clock check. ip_en comes from a rising-edge register and
+# ip_zmode from a falling-edge one, and both get the same budgets.
 set_output_delay {*}$outside -clock_fall -add_delay -max 2.0 [all_outputs]
 set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 [all_outputs]
 

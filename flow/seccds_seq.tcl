@@ -57,11 +57,14 @@ proc main {} {
     say "flow done in [expr {[clock seconds] - $started}] s"
 
     # Time each corner alone
-    # Each slack is the worst slack line of timing/CORNER/setup.rpt or hold.rpt.
+    # setup.rpt and hold.rpt hold the worst path of every path group. The
+    # clock group is clk, recovery and removal against clk form the group
+    # asynchronous, and each max_delay bound has its own report.
     set corners [flow_variable CORNERS]
     if {$corners ne "slow fast"} { error "the flow's corners are $corners, not slow and fast" }
     set setup {}
     set hold {}
+    set figures {}
     foreach corner $corners {
         set liberty [flow_variable [string toupper $corner]_LIB_FILES]
         if {[llength $liberty] != 1} { error "the $corner corner has [llength $liberty] Liberty files, not one" }
@@ -78,9 +81,23 @@ proc main {} {
 
         set findings [reports::setup_findings [file join $folder check_setup.rpt]]
         if {[llength $findings]} { error "check_setup at the $corner corner: [join $findings {, }]" }
-        lappend setup [reports::worst_slack [file join $folder setup.rpt] max]
-        lappend hold [reports::worst_slack [file join $folder hold.rpt] min]
-        say "$corner corner: setup slack [lindex $setup end] ns, hold slack [lindex $hold end] ns"
+        set setup_report [file join $folder setup.rpt]
+        set hold_report [file join $folder hold.rpt]
+        set corner_setup [list [reports::worst_slack $setup_report max]]
+        set corner_hold [reports::worst_slack $hold_report min]
+        lappend figures \
+            clock_setup_slack_${corner}_ns [reports::group_slack $setup_report max clk] \
+            clock_hold_slack_${corner}_ns [reports::group_slack $hold_report min clk] \
+            recovery_slack_${corner}_ns [reports::group_slack $setup_report max asynchronous] \
+            removal_slack_${corner}_ns [reports::group_slack $hold_report min asynchronous]
+        foreach bound {reset_bound trig_bound trig_clear_bound} {
+            set slack [reports::bound_slack [file join $folder $bound.rpt]]
+            lappend corner_setup $slack
+            lappend figures ${bound}_slack_${corner}_ns $slack
+        }
+        lappend setup [reports::worst $corner_setup]
+        lappend hold $corner_hold
+        say "$corner corner: setup slack [lindex $setup end] ns, hold slack $corner_hold ns"
     }
 
     # Check antennas on the final database
@@ -101,9 +118,13 @@ proc main {} {
     say "$router router violations, $antennas antenna violations"
     say "done in [expr {[clock seconds] - $started}] s"
 
+    # Print the worst slacks over everything, then each group and bound at each corner
     puts "setup_slack_ns = [reports::worst $setup]"
     puts "hold_slack_ns = [reports::worst $hold]"
     puts "violations = [expr {$router + $antennas}]"
+    foreach {name slack} $figures {
+        puts "$name = $slack"
+    }
 }
 
 if {[catch main message]} {

@@ -23,10 +23,24 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Write the reports
+# Each holds the worst path of every path group.
 check_setup -verbose > $out/check_setup.rpt
 foreach {name side} {setup max hold min} {
     sta::redirect_file_begin $out/$name.rpt
     report_units
     report_checks -path_delay $side -format full_clock_expanded -digits 4
+    sta::redirect_file_end
+}
+
+# Write one report for each max_delay bound of the SDC
+foreach {name from to} [list \
+    reset_bound [get_ports rst_n] {} \
+    trig_bound [get_clocks trig] [get_clocks clk] \
+    trig_clear_bound [get_clocks clk] [get_clocks trig]] {
+    set ends [list -from $from]
+    if {$to ne ""} { lappend ends -to $to }
+    sta::redirect_file_begin $out/$name.rpt
+    report_units
+    report_checks {*}$ends -path_delay max -format full_clock_expanded -digits 4
     sta::redirect_file_end
 }

@@ -46,13 +46,20 @@ module seccds_seq (
   // switches still open first.
   localparam logic [11:0] RELEASE_KEEP = IDLE | (12'd1 << PHI1A) | (12'd1 << PHI1B);
 
-  localparam logic [2:0] EN_READY = 3'd4;
+  // Clocks of en counted after its synchroniser. With the synchroniser's two
+  // flops ahead, the sequencer is ready on the fourth rising edge after en rises.
+  localparam logic [1:0] EN_READY = 2'd2;
+
+  // Probe length in the impedance mode, two phases of 4 clocks
+  localparam logic [8:0] PROBE_CLOCKS = 9'd8;
 
   // Controls at half clock h of a conversion
   // In the impedance mode STIM is two 4-clock phases from h = 1, PHASE marks
-  // the second, and each sample is taken 2 clocks into its phase, so the two
-  // instants lie symmetric about PHASE's edge. The transfer and amplify steps
-  // then follow STIM's fall as in the charge-balance mode.
+  // the second, and each sample is taken 2 clocks into its phase. STIM, PHASE
+  // and both sample instants all change on falling clock edges, so the samples
+  // lie exactly 2 clocks either side of PHASE's rise whatever the clock's duty
+  // cycle. The transfer and amplify steps then follow STIM's fall as in the
+  // charge-balance mode.
   function automatic logic [11:0] schedule(input logic active, input logic stopping,
                                            input logic impedance,
                                            input logic [9:0] h, input logic [7:0] span);
@@ -94,16 +101,19 @@ module seccds_seq (
   logic        reset_meta_n, reset_n;
   logic        trig_seen, trig_clear_n;
   logic        trig_meta, trig_sync, trig_last;
-  logic [2:0]  en_count;
+  logic        en_meta, en_sync;
+  logic [1:0]  en_count;
   logic        ready;
   logic        active, stopping;
   logic [8:0]  count;
   logic [7:0]  span;
+  logic        impedance;
   logic        active_next, stopping_next, abort;
   logic [8:0]  count_next;
   logic [7:0]  span_next;
-  logic        impedance, impedance_next;
-  logic        start, stim_next;
+  logic [8:0]  first_clock, window_clocks, transfer_clock, last_clock;
+  logic [8:0]  count_after;
+  logic        start, in_window, held;
   logic [11:0] rise_d, fall_d;
   logic [11:0] rise_q, fall_q;
   logic [11:0] controls;
@@ -116,8 +126,8 @@ module seccds_seq (
   // Capture trig edge
   // The flag is held clear while its synchronised copy is high, so a short
   // pulse between clock edges sets it once and a held trig sets it only once.
-  // It is also held clear until en has been high for 4 clocks, so an edge
-  // that came too early is dropped even if trig stays high.
+  // It is also held clear until the sequencer is ready, so an edge that came
+  // too early is dropped even if trig stays high.
   assign trig_clear_n = reset_n & ~trig_sync & ready;
 
   always_ff @(posedge trig or negedge trig_clear_n)
@@ -129,28 +139,48 @@ module seccds_seq (
     if (!reset_n) {trig_last, trig_sync, trig_meta} <= 3'b000;
     else {trig_last, trig_sync, trig_meta} <= {trig_sync, trig_meta, trig_seen};
 
+  // Synchronise en
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) {en_sync, en_meta} <= 2'b00;
+    else {en_sync, en_meta} <= {en_meta, en};
+
   // Count enabled clocks
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) en_count <= '0;
-    else if (!en) en_count <= '0;
-    else if (en_count != EN_READY) en_count <= en_count + 3'd1;
+    else if (!en_sync) en_count <= '0;
+    else if (en_count != EN_READY) en_count <= en_count + 2'd1;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) ready <= 1'b0;
-    else ready <= en && en_count >= EN_READY - 3'd1;
+    else ready <= en_sync && en_count >= EN_READY - 2'd1;
 
-  assign start = trig_sync && !trig_last && en && ready && !active;
+  assign start = trig_sync && !trig_last && en_sync && ready && !active;
+
+  // Place the steps in clocks
+  // STIM rises in the second half of first_clock and stays high across the
+  // rising edges of the next window_clocks clocks. The transfer starts on the
+  // rising edge that begins transfer_clock.
+  assign first_clock = impedance ? 9'd0 : 9'd3;
+  assign window_clocks = impedance ? PROBE_CLOCKS : {1'b0, span};
+  assign transfer_clock = first_clock + window_clocks + 9'd5;
+  assign last_clock = transfer_clock + 9'd4;
+  assign count_after = count + 9'd1;
+  assign in_window = count_after > first_clock && count_after <= first_clock + window_clocks;
+
+  // Hold the window back once en is seen low
+  // STIM rises on a falling edge, half a clock after en was last checked, so
+  // en_sync is checked again there. It changes only on rising edges, so the
+  // next rising edge acts on the same value.
+  assign held = active && !stopping && count == first_clock && !en_sync;
 
   // Step the conversion
-  assign stim_next = impedance ? count + 9'd1 <= 9'd8
-                               : count + 9'd1 >= 9'd4 && count + 9'd1 <= 9'd3 + {1'b0, span};
-
+  // Once the transfer has started, en is no longer checked, so every
+  // transfer ends in a reading.
   always_comb begin
     active_next = active;
     stopping_next = stopping;
-    count_next = count + 9'd1;
+    count_next = count_after;
     span_next = span;
-    impedance_next = impedance;
     abort = 1'b0;
 
     if (!active) begin
@@ -159,18 +189,16 @@ module seccds_seq (
       if (start) begin
         active_next = 1'b1;
         span_next = (window == 8'd0) ? 8'd1 : window;
-        impedance_next = zmode;
       end
-    end else if (count == (impedance ? 9'd17 : 9'd12 + {1'b0, span})) begin
+    end else if (count == last_clock || held) begin
       active_next = 1'b0;
-    end else if (!stim_next) begin
-      if (stopping) active_next = 1'b0;
-      else if (!en) begin
-        active_next = 1'b0;
-        abort = 1'b1;
-      end
-    end else if (!en) begin
-      stopping_next = 1'b1;
+    end else if (in_window) begin
+      if (!en_sync) stopping_next = 1'b1;
+    end else if (stopping) begin
+      active_next = 1'b0;
+    end else if (!en_sync && count_after <= transfer_clock) begin
+      active_next = 1'b0;
+      abort = 1'b1;
     end
   end
 
@@ -180,19 +208,25 @@ module seccds_seq (
       stopping <= 1'b0;
       count <= '0;
       span <= 8'd1;
-      impedance <= 1'b0;
     end else begin
       active <= active_next;
       stopping <= stopping_next;
       count <= count_next;
       span <= span_next;
-      impedance <= impedance_next;
     end
 
+  // Take the mode
+  // start comes from rising-edge registers, so it is settled half a clock
+  // before the conversion's first edge. The mode is taken there, so that the
+  // mode switches change while every conversion switch is still open.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) impedance <= 1'b0;
+    else if (start) impedance <= zmode;
+
   // Controls for the next half clock
-  assign fall_d = schedule(active, stopping, impedance, {count, 1'b1}, span);
+  assign fall_d = held ? IDLE : schedule(active, stopping, impedance, {count, 1'b1}, span);
   assign rise_d = abort ? (fall_d & RELEASE_KEEP)
-                        : schedule(active_next, stopping_next, impedance_next,
+                        : schedule(active_next, stopping_next, impedance,
                                    {count_next, 1'b0}, span_next);
 
   // Double-edge output registers
@@ -211,8 +245,13 @@ module seccds_seq (
   assign {phase, busy, valid, stim, phi_c2, phi_az, phi3, phi2,
           phi1b_bot, phi1b, phi1a_bot, phi1a} = controls;
 
-  // Mode and power of the analog blocks
+  // Power the analog blocks
+  // ip_en is the en sample that the state decides on for the coming clock,
+  // and it stays high from the transfer's first edge to the conversion's end.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) ip_en <= 1'b0;
+    else ip_en <= en_sync || (active_next && count_next >= transfer_clock);
+
   assign ip_zmode = impedance;
-  assign ip_en = en;
 
 endmodule

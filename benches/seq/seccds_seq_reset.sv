@@ -6,22 +6,25 @@ module seccds_seq_reset;
 
   localparam realtime HALF = 25us;
   localparam int BUSY = 10;
+  localparam int OUTPUTS = 14;
 
   // Every input starts unknown
   logic       clk;
   logic       rst_n;
   logic       en;
   logic       trig;
+  logic       zmode;
   logic [7:0] window;
-  wire  [10:0] controls;
+  wire  [13:0] outputs;
 
   seccds_seq dut (
-      .clk(clk), .rst_n(rst_n), .en(en), .trig(trig), .window(window),
-      .phi1a(controls[0]), .phi1a_bot(controls[1]),
-      .phi1b(controls[2]), .phi1b_bot(controls[3]),
-      .phi2(controls[4]), .phi3(controls[5]),
-      .phi_az(controls[6]), .phi_c2(controls[7]),
-      .stim(controls[8]), .valid(controls[9]), .busy(controls[BUSY]));
+      .clk(clk), .rst_n(rst_n), .en(en), .trig(trig), .zmode(zmode), .window(window),
+      .phi1a(outputs[0]), .phi1a_bot(outputs[1]),
+      .phi1b(outputs[2]), .phi1b_bot(outputs[3]),
+      .phi2(outputs[4]), .phi3(outputs[5]),
+      .phi_az(outputs[6]), .phi_c2(outputs[7]),
+      .stim(outputs[8]), .valid(outputs[9]), .busy(outputs[BUSY]),
+      .phase(outputs[11]), .ip_zmode(outputs[12]), .ip_en(outputs[13]));
 
   // Leave the clock unknown for its first two periods
   initial begin
@@ -46,18 +49,18 @@ module seccds_seq_reset;
       if (sampling) begin
         int unknown;
         unknown = 0;
-        for (int i = 0; i < 11; i++)
-          if (controls[i] !== 1'b0 && controls[i] !== 1'b1) unknown++;
+        for (int i = 0; i < OUTPUTS; i++)
+          if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
         samples++;
         unknown_outputs += unknown;
         if (unknown > 0)
-          $display("  UNKNOWN at %0.2f us: %0d output bits (%b)", $realtime / 1000.0, unknown, controls);
+          $display("  UNKNOWN at %0.2f us: %0d output bits (%b)", $realtime / 1000.0, unknown, outputs);
       end
       #(HALF);
     end
   end
 
-  always @(posedge controls[BUSY]) if (sampling) busy_rises++;
+  always @(posedge outputs[BUSY]) if (sampling) busy_rises++;
 
   // Inputs change 5 us after a rising edge
   task automatic after_rise(input int clocks = 1);
@@ -93,6 +96,7 @@ module seccds_seq_reset;
     for (int i = 0; i < 20; i++) begin
       en = $urandom_range(0, 1);
       trig = $urandom_range(0, 1);
+      zmode = $urandom_range(0, 1);
       window = $urandom_range(0, 255);
       after_rise(1);
     end
@@ -101,23 +105,29 @@ module seccds_seq_reset;
     // Release reset with the inputs idle
     en = 1'b0;
     trig = 1'b0;
+    zmode = 1'b0;
     window = 8'd5;
     after_rise(2);
     rst_n = 1'b1;
     after_rise(10);
     report("reset released");
 
-    // Convert once
+    // Convert once in each mode
     en = 1'b1;
-    after_rise(6);
+    after_rise(8);
     trig = 1'b1;
     after_rise(1);
     trig = 1'b0;
     after_rise(25);
-    report("one conversion");
+    zmode = 1'b1;
+    trig = 1'b1;
+    after_rise(1);
+    trig = 1'b0;
+    after_rise(25);
+    report("one conversion in each mode");
     // Unknown outputs make their own edges, so count conversions only without them
-    if (busy_rises != 1 && unknown_outputs == 0) begin
-      $display("  FAIL %0d conversions started from one trig after reset", busy_rises);
+    if (busy_rises != 2 && unknown_outputs == 0) begin
+      $display("  FAIL %0d conversions started from two trigs after reset", busy_rises);
       $finish;
     end
 
@@ -132,6 +142,7 @@ module seccds_seq_reset;
           trig = 1'b0;
         end
         4: window = $urandom_range(0, 6);
+        5: zmode = ~zmode;
         default: ;
       endcase
       after_rise(1);
@@ -140,7 +151,7 @@ module seccds_seq_reset;
 
     // Assert reset inside a conversion
     en = 1'b1;
-    after_rise(6);
+    after_rise(8);
     trig = 1'b1;
     after_rise(1);
     trig = 1'b0;
@@ -151,7 +162,7 @@ module seccds_seq_reset;
 
     sampling = 0;
     $display("unknown_outputs = %0d", unknown_outputs);
-    $display("sampled %0d half clocks of 11 outputs over %0d conversions", samples, busy_rises);
+    $display("sampled %0d half clocks of %0d outputs over %0d conversions", samples, OUTPUTS, busy_rises);
     $display("end of seccds_seq reset test");
     $finish;
   end
