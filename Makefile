@@ -50,10 +50,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "no $@ written"; exit 1; }
 
 # bench stimulus from the case lists
-stimulus: $(foreach run,conv func mismatch long_window first_conversion,benches/$(run)_stimulus.inc)
+stimulus: $(foreach run,conv func mismatch long_window first_conversion zconv,benches/$(run)_stimulus.inc)
 
 benches/%_stimulus.inc: benches/%.cases benches/stimulus.tcl benches/cases.tcl
 	tclsh benches/stimulus.tcl $< > $@
+
+benches/zconv_stimulus.inc: benches/zconv.cases benches/zstimulus.tcl benches/impedance.tcl benches/cases.tcl
+	tclsh benches/zstimulus.tcl $< > $@
 
 # one conversion of +100 mV at the chosen corner, written to
 # build/signoff/seccds.sim.func/spec/func/$(CORNER)
@@ -69,6 +72,7 @@ test: unit-tests pending signoff
 
 unit-tests: all seq-test synth
 	tclsh tests/measure_test.tcl
+	tclsh tests/impedance_test.tcl
 	tclsh tests/noise_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/seq_test.tcl

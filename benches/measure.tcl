@@ -39,7 +39,9 @@ proc measure::read_table {path {names ""}} {
             error "waveform line [expr {$count + 1}] has [llength $line] fields, expected $width"
         }
         foreach field $line {
-            if {![string is double -strict $field]} {
+            # Tcl reads nan and inf as doubles, so a diverged run needs its own check.
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
                 error "waveform line [expr {$count + 1}] holds a non-number: $field"
             }
         }

@@ -155,6 +155,7 @@ fails "a stimulator within 0.5 V of its rail fails" {
 # missing and garbled input
 fails "a missing table fails" {measure::read_table [file join $here cases absent.dat]} "no waveform table*"
 fails "a non-number fails" {measure::read_table [file join $here cases garbled.dat]} "*non-number*"
+fails "a nan fails" {measure::read_table [file join $here cases nan.dat]} "*non-number: nan*"
 fails "a short line fails" {measure::read_table [file join $here cases short_line.dat]} "*fields*"
 fails "a garbled case list fails" {cases::read [file join $here cases garbled.cases]} "*not a level and a step*"
 fails "a window past 255 fails" {cases::read [file join $here cases bad_window.cases]} "*not a window*"
