@@ -24,7 +24,8 @@ proc case_path {name} {
 # open_high, with open_dip taking it lower for 1 us at S1a's opening. Only the
 # first phase conversions carry PHASE.
 proc synthetic {case_list args} {
-    array set option {gain 0.4 sign 1 delay 0.0 step_scale 1.0 level_offset 0.0
+    array set option [list gain $impedance::gain]
+    array set option {sign 1 delay 0.0 step_scale 1.0 level_offset 0.0
         open_low 0.0067 open_high 1.7938 open_dip "" open_vout 0.19 supply 1.8 phase 99 kick 0.0
         balance_gain 2.4 balance_offset 0.0 balance_scale 1.0 drive_peak 3.0}
     array set option $args
@@ -228,9 +229,11 @@ incr passed
 puts "pass  a correct stimulus passes its own check"
 
 # factor of 2, a swapped sign and a late reversal
-lassign [measured $probes_list [synthetic $probes_list gain 0.404]] high
+lassign [measured $probes_list [synthetic $probes_list gain [expr {$impedance::gain * 1.01}]]] high
+lassign [measured $probes_list [synthetic $probes_list gain 0.4]] ideal
+check "the capacitor ratio's 0.4 reads 0.2% high against the datasheet's 0.3992" {[near [impedance::error_pct $plain [lindex $ideal 0]] [expr {100 * (0.4 / 0.3992 - 1)}] 1e-6]}
 check "a gain 1% high reads R 1% high" {[near [impedance::error_pct $plain [lindex $high 0]] 1.0 1e-6]}
-lassign [measured $probes_list [synthetic $probes_list gain 0.8]] doubled
+lassign [measured $probes_list [synthetic $probes_list gain [expr {$impedance::gain * 2}]]] doubled
 check "a doubled gain reads 100%" {[near [impedance::error_pct $large [lindex $doubled 1]] 100.0 1e-5]}
 lassign [measured $probes_list [synthetic $probes_list sign -1]] swapped
 check "a non-inverting output reads 200%" {[near [impedance::error_pct $plain [lindex $swapped 0]] 200.0 1e-5]}

@@ -2,6 +2,8 @@
 
 seccds is a charge-balance monitor for the biphasic current stimulator of an implantable neurostimulator, on SKY130 at 1.8 V. After each biphasic pulse it reads the change in voltage across the 1 uF DC-blocking capacitor and presents it to the chip's 12-bit ADC as VOUT = VREF - 2.4 dV. The OTA's offset is removed in the circuit by correlated double sampling, so the block needs no trim. A residue of 2 mV, left by a 1% source-to-sink mismatch at 200 nC, reads as 4.8 mV below the 0.9 V reference.
 
+With ZMODE high the same conversion measures the electrode's access resistance instead. The stimulator sends a biphasic probe of a known current I with the isolation switch closed, the two samples are taken 2 clocks into each 4-clock phase, so the blocking capacitor's voltage is the same at both, and a 10-unit capacitor C3z beside C3 lowers the gain to G_Z = -0.4, so that R = (VREF - VOUT)/(2 |G_Z| I).
+
 The circuit follows the switched-capacitor gain stage of *Module for Stimuli Control of an Integrated Programmable Current Source for Implantable Medical Devices* (section 3.5, Computation of the Gain, and section 3.6.4, Correlated Double Sampling), with the pre-pulse and post-pulse levels sampled on separate capacitors and a floating transfer capacitor between them.
 
 ## Block diagram
@@ -14,21 +16,23 @@ The circuit follows the switched-capacitor gain stage of *Module for Stimuli Con
  VREF ─ OTA(+)     S ─ OTA(-)      Saz: OTA out ─ S
  OTA out ─ BUF(+)  BUF out = VOUT ─ 4 pF ADC load
  S ══ C3 ══ N3     S3r: N3 ─ VREF       S3: N3 ─ VOUT
- bias ─> OTA, BUF       seccds_seq ─> every switch, STIM, VALID, BUSY
+ S ─ Szs ─ s' ══ C3z ══ n' ─ Szn ─ N3     Szs, Szn closed while ZMODE is high,
+                                          s' and n' held at VREF while it is low
+ bias ─> OTA, BUF       seccds_seq ─> every switch, ZMODE, EN, STIM, PHASE, VALID, BUSY
 ```
 
 C1a samples the pin before the pulse and C1b after it. In the transfer the pin drives both, and the two islands share charge through C2. In the amplify step C2 discharges onto C3 around the OTA, which was autozeroed in every other step, so the gain is G = -C1 C2/(C3 (2 C2 + C1)) = -2.4 with C1:C1:C2:C3 = 40:40:30:5.
 
-The islands' loads would change the gain. C2's metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and the switches and wire on c2_a carry island a's 0.7 dV excursion into S. Half of C1a's units put their metal3 plate on island a, whose load lowers the gain by the amount that these raise it, so the effective ratio stays 40:40:30:5 over the corners.
+The islands' loads would change the gain. C2's metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and the switches and wire on c2_a carry island a's 0.7 dV excursion into S. Six of C1a's 16 units put their metal3 plate on island a, whose load, beside the nine switch gates that each island carries, lowers the gain by the amount that these raise it, so the effective ratio stays 40:40:30:5 over the corners.
 
 | Cell | File | Content | View |
 |---|---|---|---|
 | seccds_bias | ip/seccds_bias.spice | weak-inversion beta multiplier with a res_high_po resistor, start-up, EN power-down, 0.5 uA to the OTA and to the buffer | drawn, layout/seccds_bias.tcl |
 | seccds_ota | ip/seccds_ota.spice | two-stage Miller OTA, NMOS input pair, pfet_01v8_lvt loads, 7 pF MIM Miller capacitor, 4 pF MIM band limit on the output, RC filter on the nfet bias gates | drawn, layout/seccds_ota.tcl |
-| seccds_tg | ip/seccds_tg.spice | transmission gate with its own inverter, one geometry for all 16 positions | drawn, layout/seccds_tg.tcl |
+| seccds_tg | ip/seccds_tg.spice | transmission gate with its own inverter, one geometry for all 45 positions (S1a, S1b, S1ae and S1be are eight gates each, so that the sampling path lags the pin by under 0.5 us at ss_cold) | drawn, layout/seccds_tg.tcl |
 | seccds_buf | ip/seccds_buf.spice | unity-gain two-stage buffer with complementary lvt input pairs, for the 4 pF ADC load | schematic |
-| seccds_caps | ip/seccds_caps.spice | C1a, C1b, C2 and C3 in 0.375 pF cap_mim_m3_1 units, with their metal3 plate loads | schematic |
-| seccds, seccds_core | ip/seccds.spice | top level and switch network; the core has the loop nodes and each block's supply on ports for the benches | schematic |
+| seccds_caps | ip/seccds_caps.spice | C1a, C1b, C2, C3 and C3z in 0.375 pF cap_mim_m3_1 units, with their metal3 plate loads | schematic |
+| seccds, seccds_core | ip/seccds.spice | top level, switch network and the ZMODE inverter; the core has the loop nodes and each block's supply on ports for the benches | schematic |
 | seccds_seq | rtl/seccds_seq.sv | phase sequencer, run in ngspice through d_cosim by rtl/seccds_seq_cosim.sv | RTL, routed by flow/seccds_seq.tcl |
 | seccds_model | model/seccds_model.sv | real-number model of the IP for chip simulation | SystemVerilog |
 
@@ -81,19 +85,28 @@ Each drawn block also has its own configuration of kind analog (signoff/seccds_o
 | VIN | input | 0.2 to 1.6 V | electrode node, through the stimulator's isolation switch |
 | VREF | input | 0.9 V | reference, the ADC's mid-scale |
 | VOUT | output | 0.42 to 1.38 V | to the ADC's 4 pF sampling capacitor |
-| EN | input | logic | 1 powers the bias, OTA and buffer |
+| EN | input | logic | 1 powers the bias, OTA and buffer; from seccds_seq's ip_en |
 | PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | logic | switch controls from seccds_seq |
+| ZMODE | input | logic | 1 selects the impedance mode; from seccds_seq's ip_zmode, static during a conversion |
 
-The sequencer runs on a 20 kHz clock. Its inputs are clk, rst_n, en, trig and window[7:0], and its outputs are the eight switch controls, STIM (the stimulation window, which also opens the isolation switch), VALID (VOUT may be sampled) and BUSY. Each rising edge of trig starts one conversion, including a pulse shorter than a clock. An edge is dropped while BUSY is high and until en has been high for 4 rising clock edges. If en falls in the stimulation window, STIM stays high until the window ends and the sequencer then returns to idle. If en falls elsewhere, it returns to idle at once with VALID low. A conversion takes 13 + window clocks (1.15 ms with a window of 10).
+The sequencer runs on a 20 kHz clock. Its inputs are clk, rst_n, en, trig, zmode and window[7:0], and its outputs are the eight switch controls, STIM (the stimulation window, which also opens the isolation switch in the charge-balance mode), PHASE (the probe's second phase in the impedance mode), VALID (VOUT may be sampled), BUSY, ip_zmode and ip_en. Each rising edge of trig starts one conversion, including a pulse shorter than a clock. An edge is dropped while BUSY is high and until en has been high for 4 rising clock edges. en passes a two-flop synchroniser, and zmode is taken half a clock before the conversion starts and drives the IP's ZMODE until the next one. If en falls before the transfer and inside the stimulation window, STIM (and PHASE) stays high until the window ends and the sequencer then returns to idle. If it falls before the transfer elsewhere, the sequencer returns to idle at once with VALID low. Once the transfer has started, the conversion runs to its end, and ip_en keeps the analog blocks powered until BUSY falls. A conversion takes 13 + window clocks (1.15 ms with a window of 10) in the charge-balance mode and 18 clocks (0.9 ms) in the impedance mode.
 
 ## Use
 
 You need ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Tcl, GNU make, Magic, Netgen, KLayout, OpenROAD and OpenSTA with OpenROAD-flow-scripts in FLOW_HOME, the SKY130 PDK under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending. gnuplot is needed only to redraw the datasheet's plots.
 
-Run one conversion of +100 mV at the typical corner:
+Run one conversion of +100 mV at the typical corner, after drawing the blocks that it simulates from their layout:
 
 ```
 make conversion
+```
+
+The run's deck, log and waveform table (conversions.dat) land in build/signoff/seccds.sim.func/spec/func/tt, and `make conversion CORNER=ss_cold` runs another corner.
+
+Run the impedance-mode probes, the open lead and the conversion after it at one corner:
+
+```
+signoff sim signoff/seccds.toml zconv --corner tt
 ```
 
 Route the sequencer through the stock flow and print its slack and violations:
@@ -108,6 +121,7 @@ Run the records outside CI (a few minutes each), which write doc/records:
 make crossings
 make mismatch
 make long-window
+make first-conversion
 make linearity
 ```
 
@@ -129,6 +143,6 @@ Run the tests and the sign-off, as CI does:
 make test
 ```
 
-`make test` runs the measurement, model, sequencer-log and flow-report tests, the sequencer bench and its reset test, and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail. The model bench characterises the blocks at the run's corner, runs the real-number model in Icarus and compares it with a whole transistor conversion. The sequencer bench drives the model through conversions and checks every reading and every phase rule, and the flow bench routes the sequencer on sky130hd and times it at the slow and fast corners with a 5% derate. Two planted faults, a capacitor ratio slip and a sequencer that overlaps the transfer with the bottom-plate switch, must each fail their row.
+`make test` runs the measurement, model, sequencer-log and flow-report tests, the sequencer bench and its reset test, and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail. The model bench characterises the blocks at the run's corner, runs the real-number model in Icarus and compares it with a whole transistor conversion. The sequencer bench drives the model through conversions and checks every reading and every phase rule, and the flow bench routes the sequencer on sky130hd and times it at the slow and fast corners with a 5% derate. The impedance bench runs the probes of its case list, checks each against the current rule, and reads the resistance with the datasheet's one G_Z. Five planted faults must each fail their row: a capacitor ratio slip (C3 one unit too large), which fails both the gain row and the model's gain row, a sequencer that overlaps the transfer with the bottom-plate switch, a sequencer that opens S1be half a clock late in the impedance mode, which fails the impedance row, a bias whose start-up injector never conducts, and a switch layout without the strap that ties its inverter's nfet source to the guard ring.
 
 The design review and its status are in doc/design_review.rst, and the failures met while building are in doc/failures.md.

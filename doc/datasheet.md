@@ -4,7 +4,7 @@ seccds tells you how much charge a biphasic stimulation pulse left on the electr
 
 VOUT = VREF - 2.4 dV,
 
-where dV is the change in the electrode node's voltage. A 1% source-to-sink mismatch at 200 nC leaves 2 mV on the capacitor, which reads as 4.8 mV below the 0.9 V reference. The OTA's offset is removed in the circuit by correlated double sampling, so you need no trim. The monitor runs from 1.62 to 1.98 V and 0 to 70 C on SKY130, and draws 15.4 uA while it converts.
+where dV is the change in the electrode node's voltage. A 1% source-to-sink mismatch at 200 nC leaves 2 mV on the capacitor, which reads as 4.8 mV below the 0.9 V reference. The OTA's offset is removed in the circuit by correlated double sampling, so you need no trim. The monitor runs from 1.62 to 1.98 V and 0 to 70 C on SKY130, and draws 15.4 uA while it converts. In its impedance mode (section Impedance mode) the same circuit reads the electrode's access resistance from a biphasic probe current.
 
 ## Reading the output
 
@@ -24,12 +24,14 @@ A positive dV means that the pulse left the electrode node higher than it found 
  VREF ─ OTA(+)     S ─ OTA(-)      Saz: OTA out ─ S
  OTA out ─ BUF(+)  BUF out = VOUT ─ 4 pF ADC load
  S ══ C3 ══ N3     S3r: N3 ─ VREF       S3: N3 ─ VOUT
- bias ─> OTA, BUF       seccds_seq ─> every switch, STIM, VALID, BUSY
+ S ─ Szs ─ s' ══ C3z ══ n' ─ Szn ─ N3     Szs, Szn closed while ZMODE is high,
+                                          s' and n' held at VREF while it is low
+ bias ─> OTA, BUF       seccds_seq ─> every switch, ZMODE, EN, STIM, PHASE, VALID, BUSY
 ```
 
 C1a (6 pF) samples the pin before the pulse with its other plate on the autozeroed OTA's output, and C1b (6 pF) samples it after the pulse against VREF. In the transfer the pin drives both, and the two islands share charge through the floating C2 (4.5 pF). In the amplify step C2 discharges onto C3 (0.75 pF) around the OTA, and the buffer inside the same loop drives VOUT, so the OTA's and the buffer's offsets drop out. The gain is C1 C2/(C3 (C1 + 2 C2)) = 2.4.
 
-The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 16 transmission gates. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
+The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.39 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
 
 ## Pins
 
@@ -37,23 +39,28 @@ The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacito
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | analog supply |
 | VSS | ground | 0 V | |
-| VIN | input | 0.2 to 1.6 V | electrode node, through your isolation switch, which must be open while STIM is high |
+| VIN | input | 0.2 to 1.6 V | electrode node, through your isolation switch, which must be open while STIM is high in the charge-balance mode and closed in the impedance mode |
 | VREF | input | 0.9 V | reference, normally the ADC's mid-scale; drive it with 200 ohm or less |
 | VOUT | output | 0.42 to 1.38 V | to the ADC's sampling capacitor (4 pF) |
-| EN | input | logic | 1 powers the bias, OTA and buffer |
+| EN | input | logic | 1 powers the bias, OTA and buffer; connect to seccds_seq's ip_en |
 | PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | logic | switch controls from seccds_seq |
+| ZMODE | input | logic | 1 selects the impedance mode; connect to seccds_seq's ip_zmode |
 
 | Sequencer port | Direction | Description |
 |---|---|---|
 | clk | input | 20 kHz clock |
 | rst_n | input | asynchronous reset, active low, released through a two-flop synchroniser |
-| en | input | enable, synchronous to clk; also drives the IP's EN |
+| en | input | enable, through a two-flop synchroniser |
 | trig | input | asynchronous; each rising edge starts one conversion |
-| window[7:0] | input | stimulation window in clocks (0 counts as 1), synchronous to clk, read when a conversion starts |
+| zmode | input | 1 for an impedance probe, synchronous to clk, taken half a clock before a conversion starts |
+| window[7:0] | input | stimulation window in clocks (0 counts as 1), synchronous to clk, read when a conversion starts; ignored in the impedance mode |
 | phi1a to phi_c2 | output | the eight switch controls, to the IP's pins of the same names |
 | stim | output | stimulation window; your stimulator fires its biphasic pulse and holds the isolation switch open while it is high |
 | valid | output | VOUT may be sampled; sample on its falling edge |
 | busy | output | a conversion is running |
+| phase | output | the probe's second phase in the impedance mode; your stimulator reverses its current on its rising edge |
+| ip_zmode | output | the zmode of the running or last conversion, to the IP's ZMODE |
+| ip_en | output | to the IP's EN; the synchronised en one clock later, and high from the transfer until busy falls |
 
 ## Conversion timing
 
@@ -77,7 +84,7 @@ Each rising edge of trig starts one conversion once en has been high for 4 risin
 
 Your stimulator must finish its pulse within the window, and the electrode node must settle within the following clock, because C1b samples it from then on.
 
-If en falls inside the stimulation window, stim stays high until the window ends, so that a pulse is never cut in half, and the sequencer then returns to idle. If en falls anywhere else, the sequencer returns to idle at once with valid low. Note that en is sampled on rising clock edges, so an en that falls in the half clock before stim rises still lets the window run, and an en that falls while valid is high ends valid and phi3 on the same edge. Since EN also powers down the analog blocks, a valid that ends this way carries no reading.
+en passes a two-flop synchroniser, so the sequencer acts on it up to two clocks late. The synchronised en is checked again on the edge where stim would rise, so a window never starts after en has fallen. If en falls inside the stimulation window, stim stays high until the window ends, so that a pulse is never cut in half, and the sequencer then returns to idle. If it falls elsewhere before the transfer, the sequencer returns to idle at once with valid low. Once phi2 has risen, the conversion runs to its end whatever en does, and ip_en keeps the analog blocks powered until busy falls, so every valid carries a reading. ip_en follows the synchronised en one clock later.
 
 ## Electrical characteristics
 
