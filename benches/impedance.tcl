@@ -287,11 +287,6 @@ proc impedance::probes {table case_list samples} {
     foreach case $case_list sample $samples start $starts end $ends \
             first [lrange $first_samples 0 [expr {$count - 1}]] second [lrange $second_samples 0 [expr {$count - 1}]] {
         set probe [dict create start $start end $end before [measure::at $table vin [expr {$start - $lead_time}]]]
-        foreach name {va vb} edge [list $first $second] {
-            dict set probe $name [expr {([measure::at $table vin [expr {$edge - $straddle}]] \
-                + [measure::at $table vin [expr {$edge + $straddle}]]) / 2.0}]
-        }
-        dict set probe dv [expr {[dict get $probe vb] - [dict get $probe va]}]
         if {[dict get $case kind] ne "balance"} {
             set phase [lindex $phases $k]
             incr k
@@ -299,6 +294,18 @@ proc impedance::probes {table case_list samples} {
                 error [format "PHASE rose at %.6f s, outside its probe from %.6f to %.6f s" $phase $start $end]
             }
             dict set probe phase $phase
+            # A probe's pin is read in the middle of each of its phases, where the
+            # sequencer should sample it, so that the stimulus check does not depend
+            # on where the sequencer does.
+            set first [expr {($start + $phase) / 2.0}]
+            set second [expr {($phase + $end) / 2.0}]
+        }
+        foreach name {va vb} edge [list $first $second] {
+            dict set probe $name [expr {([measure::at $table vin [expr {$edge - $straddle}]] \
+                + [measure::at $table vin [expr {$edge + $straddle}]]) / 2.0}]
+        }
+        dict set probe dv [expr {[dict get $probe vb] - [dict get $probe va]}]
+        if {[dict get $case kind] ne "balance"} {
             if {[dict get $case kind] eq "impedance"} {
                 dict set probe reversal [reversal $table $start $end]
             } else {

@@ -20,12 +20,13 @@ proc case_path {name} {
 # impedance-mode gain the output follows, sign +1 the correct inversion, delay the
 # reversal's lag behind PHASE (s), step_scale a factor on R i, level_offset a
 # shift of the pre-probe level, and kick a 10 ns spike on the pin as each plate
-# switch opens. An open lead holds the pin at open_low, then at
+# switch opens, late_sample the half clocks by which S1be opens late. An open lead
+# holds the pin at open_low, then at
 # open_high, with open_dip taking it lower for 1 us at S1a's opening. Only the
 # first phase conversions carry PHASE.
 proc synthetic {case_list args} {
     array set option [list gain $impedance::gain]
-    array set option {sign 1 delay 0.0 step_scale 1.0 level_offset 0.0
+    array set option {sign 1 delay 0.0 late_sample 0 step_scale 1.0 level_offset 0.0
         open_low 0.0067 open_high 1.7938 open_dip "" open_vout 0.19 supply 1.8 phase 99 kick 0.0
         balance_gain 2.4 balance_offset 0.0 balance_scale 1.0 drive_peak 3.0}
     array set option $args
@@ -46,7 +47,7 @@ proc synthetic {case_list args} {
                 phi3 [list [expr {$end + 13}] [expr {$end + 18}]] valid [list [expr {$end + 15}] [expr {$end + 17}]]]
         } else {
             set spans [dict create phi1a {2 7} phi1a_bot {2 5} stim {1 17} phase {9 17} \
-                phi1b_bot {10 13} phi3 {30 35} valid {32 34}]
+                phi1b_bot [list 10 [expr {13 + $option(late_sample)}]] phi3 {30 35} valid {32 34}]
         }
         set plan [dict create case $case trigger $t]
         dict for {name span} $spans {
@@ -237,6 +238,10 @@ lassign [measured $probes_list [synthetic $probes_list gain [expr {$impedance::g
 check "a doubled gain reads 100%" {[near [impedance::error_pct $large [lindex $doubled 1]] 100.0 1e-5]}
 lassign [measured $probes_list [synthetic $probes_list sign -1]] swapped
 check "a non-inverting output reads 200%" {[near [impedance::error_pct $plain [lindex $swapped 0]] 200.0 1e-5]}
+set skewed_table [synthetic $probes_list late_sample 1]
+lassign [measured $probes_list $skewed_table] skewed skewed_probes
+check "S1be half a clock late passes the stimulus check" {[catch {impedance::check_stimulus $skewed_table $probes_list $skewed $skewed_probes}] == 0}
+check "and reads 200 ohm high by 1 mA x 25 us / 0.9 uF" {[near [impedance::error_pct $plain [lindex $skewed 0]] [expr {100 * 1e-3 * 25e-6 / 0.9e-6 / 0.4}] 1e-6]}
 set late_table [synthetic $probes_list delay 0.18e-6]
 lassign [measured $probes_list $late_table] late late_probes
 check "a reversal 0.18 us late reads 200 ohm and 0.9 uF 0.1% low" {[near [impedance::error_pct $plain [lindex $late 0]] 0.1 1e-5]}
