@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work started, by reviewers who had only the
-requirements and the plan, and again from a second reading of both. Each finding below
-is a failing case that was shown by hand calculation. The table gives the fix and the
-run that covers it, with the state of that run in the signoff run named in the README.
+requirements and the plan, and again from a second reading of both. Later reviews read
+each landing and the impedance mode's plan. Each finding below is a failing case with
+its calculation or its run. The table gives the fix and the run that covers it, with
+the state of that run in the signoff run named in the README.
 
 Findings of the first review
 ----------------------------
@@ -119,8 +120,8 @@ Findings of the second reading
        budget.
      - blocks the autozero margin or error at the extreme corners
      - Saz is one gate. The autozero loop keeps 64 degrees or more at every corner
-       with it, and the charge it leaves on C3, opening with S3r as placed, is 0.013
-       to 0.045 fC.
+       with it, and the charge it leaves on C3, opening with S3r as placed, is 0.021
+       to 0.055 fC.
      - stab bench (pm_az_deg) and inject bench at every corner
    * - S3
      - trig was neither a pulse nor a level, so a 1 us pulse could be missed and a held
@@ -148,17 +149,18 @@ Findings of the review of the first landing
        gain by 0.27%, and the loads on c2_a, which carry island a's excursion into S,
        by 0.027% a fF.
      - blocks error
-     - Half of C1a's units turn their metal3 plate to island a, whose 36.6 fF lowers
-       the gain by the amount that C2's plate and c2_a's loads raise it. Both sides are
-       metal3 plates of the same units, so they track over the capacitor corners.
+     - Six of C1a's units turn their metal3 plate to island a, whose 27.4 fF and the
+       island's nine switch gates lower the gain by the amount that C2's plate, island
+       b's nine gates and c2_a's loads raise it. Both sides are metal3 plates of the
+       same units, so they track over the capacitor corners.
      - gain and error rows at every corner, 10 seeds, with the drawn OTA, bias and
-       switches (gain 2.3988 to 2.3998)
+       switches (gain 2.3987 to 2.3997 without mismatch)
    * - V2
      - A constant error near -0.085 mV, with Saz's injection open.
      - degrades error
      - The inject bench measures each switch. Two Saz gates left 0.41 to 0.79 fC on a
-       held C3, so Saz is one gate. Opening with S3r as placed, it leaves 0.007 to
-       0.025 mV input-referred, and the ADC's own switch 0.022 to 0.046 mV.
+       held C3, so Saz is one gate. Opening with S3r as placed, it leaves 0.011 to
+       0.030 mV input-referred, and the ADC's own switch 0.028 to 0.056 mV.
      - inject bench at every corner, error rows
    * - V3
      - The noise estimate read five times the kT/C figure.
@@ -203,7 +205,146 @@ Findings of the review of the first landing
      - The disabled current was not accounted for.
      - datasheet
      - seccds_core puts each block's supply on a port, and the idle bench measures
-       each. At ff_hot the 16 switches draw 83.1 of the 83.3 nA, about 5.2 nA a gate,
-       and the bias, OTA and buffer 0.06, 0.02 and 0.04 nA.
+       each. At ff_hot the 45 switches draw 124.9 of the 127.3 nA, almost all of it in
+       the six inverters whose control is high in idle (Saz, S3r, Sc2a, Sc2b and C3z's
+       hold pair), about 21 nA each through the off pfet, and the bias, OTA and buffer
+       0.06, 2.4 and 0.04 nA.
      - idle bench (idle_na_bias, idle_na_ota, idle_na_buf, idle_na_switch)
 
+
+Findings of the review of the impedance mode
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A shift of both samples in time reads R low by t/C. The single switches lagged
+       a pin ramp by about 2.3 us at ss_cold, 1.3% low at 200 ohm and 0.9 uF.
+     - blocks the 1% target
+     - S1a, S1b, S1ae and S1be are eight gates each, which lag the pin by 0.387 us
+       at most at ss_cold, 0.028 us at tt and 0.008 us at ff_hot. The bench
+       stimulator reverses 25 ns after PHASE, and the bench fails a probe whose
+       reversal is more than 0.2 us away.
+     - track bench (sampling_time_constant row, every pin level from 0.2 to 1.6 V),
+       and the zconv bench's 200 ohm, 0.9 uF probes at ss_cold (impedance row)
+   * - Z2
+     - With the isolation switch closed, a risen impedance or an open lead drove the
+       pin to the stimulator's 12 V rail.
+     - blocks safety
+     - In the impedance mode the bench stimulator's compliance is the monitor's own
+       supply, and its output stage holds the pin at a rail. The datasheet asks you to
+       start every probe at the smallest current.
+     - zconv bench, the 10 Mohm open lead (impedance_open) and the +10 mV conversion
+       after it (impedance_open_after)
+   * - Z3
+     - The first current rule left out the pre-pulse level, so 3 mA at 200 ohm and
+       100 uA from 1.4 V at 5 kohm took the pin beyond 0.2 to 1.6 V.
+     - blocks the target as first written
+     - The largest current is the lesser of (V0 - 0.2)/(R + T/C) and (1.6 - V0)/R
+       with C at 0.9 uF, and the datasheet tabulates it.
+     - zconv bench, which refuses a case list that breaks the rule, and
+       tests/impedance_test.tcl
+   * - Z4
+     - The island plate balance was set for the charge-balance excursions, so G_Z
+       reads low by an amount that depends on R.
+     - degrades the 1% target
+     - The datasheet's one G_Z is the simulated effective value, 0.3992, which centres
+       the spread of 0.05 to 0.36% below the capacitor ratio's 0.4 over 200 ohm to
+       5 kohm and the three corners.
+     - zconv bench at 200 ohm, 1 kohm and 5 kohm at every corner (impedance row)
+   * - Z5
+     - At dV = 0.1 V the known terms exceed 1%.
+     - blocks the target as first written
+     - Probes of dV = 0.4 V or more. A 1% mismatch between the phase currents, split
+       about the programmed current, moves the reading by 0.28% at 200 ohm and 0.9 uF.
+     - zconv bench, its mismatched probe at every corner (impedance row)
+
+Findings of the review of the third landing
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - ``make conversion`` failed on a fresh clone, because it did not draw the blocks
+       that it simulates from their layout.
+     - blocks a new user
+     - The target depends on the layout, and the README says where the run lands.
+     - ``make conversion`` on a fresh clone
+   * - W2
+     - en falling while VALID was high cut the reading, and VALID could fall on a
+       powered-down output.
+     - blocks the chip's reading
+     - Once PHI2 rises, the conversion runs to its end whatever en does, and the
+       sequencer's ip_en keeps the blocks powered until BUSY falls.
+     - the sequencer's own testbench, en falling at every half clock of both modes,
+       readings after en fell checked against the model
+   * - W3
+     - model_agreement read "not measured" at tt alone, 0.056 mV against 2 mV.
+     - fragile row
+     - The model bench lists diff_mv in as_printed.
+     - model_agreement row at each corner
+   * - W4
+     - No planted circuit fault moved a figure of the model.
+     - misses the specification's fault rule
+     - The model_gain row holds the model's own gain to the gain row's limits, and
+       fault_capacitor_ratio has a second entry on it (1.5999 at tt with the fault).
+     - model_gain row, fault_capacitor_ratio_model
+   * - W5
+     - en reached the output registers unsynchronised, and STIM could rise after en
+       fell.
+     - integration hazard
+     - Two flops on en, and the synchronised en is checked on the edge where STIM
+       would rise.
+     - the sequencer's own testbench, and the flow's timing of the routed netlist
+   * - W6
+     - The flow's setup figure was the reset recovery bound, labelled as the typical
+       corner.
+     - misleading figure
+     - The flow prints the clock group's setup and hold slack, recovery and removal,
+       and each max_delay bound, each under its corner's name. setup_slack_ns and
+       hold_slack_ns stay the worst of them.
+     - flow bench, tests/flow_test.tcl
+   * - W7
+     - C1's plates float from power-up, and the first closing of S1a was seen to pull
+       the pin from 0.9 to 0.28 V through 5 kohm.
+     - degrades the first reading
+     - The datasheet states the first conversion's behaviour. After 20 ms of idle
+       from power-up, the first closing moved the pin by 6.0 to 8.7 mV through 5
+       kohm and the first reading was within 0.09 mV. The 0.62 V pull of the
+       finding did not appear in these runs.
+     - ``make first-conversion`` (doc/records/first_conversion.md)
+   * - W8
+     - The built gate is 212 kohm at 0.9 V at ss_cold, where its comment said far
+       below the rule.
+     - thin margin, blocks Z1
+     - The sampling positions are eight gates each, and the gate's comment gives the
+       figure.
+     - track bench (sampling_time_constant row)
+   * - W9
+     - Settling samples on clock edges, a datasheet that called the whole circuit
+       extracted, stale figures here, two planted faults named where there were four,
+       a default PDK_ROOT, and a test that passed unconditionally. In layout, the
+       bias block is 69% empty, the switch cell's body rings have no contacts, the
+       bias 1:8 array has no dummies, and Magic counts the metal4 over each MIM.
+     - smaller findings
+     - The settling samples lie a quarter of a half clock off every edge. The
+       datasheet labels the whole-circuit figures partly extracted. The figures here
+       are refreshed, the README names every planted fault, the Makefile and the
+       layout picture script stop when PDK_ROOT is unset, and the test has a
+       condition. The layout findings are not changed in this step, and are left for
+       the drawing of the capacitor array and the buffer.
+     - tests/measure_test.tcl, the settling row, and this table
