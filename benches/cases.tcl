@@ -13,25 +13,34 @@ namespace eval cases {
     variable ramp 5e-6
 }
 
-# Read a case list into {level dv} pairs, dv in volts, and its window
-proc cases::read {path} {
+# Numbered lines of a case list, without blank lines and comments
+proc cases::entries {path} {
     if {![file readable $path]} {
         error "no case list at $path"
     }
     set handle [open $path r]
     set lines [split [::read $handle] \n]
     close $handle
-    variable window
-    variable ready_trigger
-    variable first_trigger
-    set window ""
-    set first_trigger $ready_trigger
     set result {}
     set number 0
     foreach line $lines {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend result $number $line
+    }
+    return $result
+}
+
+# Read a case list into {level dv} pairs, dv in volts, and its window
+proc cases::read {path} {
+    variable window
+    variable ready_trigger
+    variable first_trigger
+    set window ""
+    set first_trigger $ready_trigger
+    set result {}
+    foreach {number line} [entries $path] {
         if {[lindex $line 0] eq "window"} {
             set value [lindex $line 1]
             if {[llength $line] != 2 || ![string is integer -strict $value] || $value < 0 || $value > 255} {

@@ -74,20 +74,9 @@ proc impedance::check_rule {case} {
 
 # Read a case list into a list of dicts, and set the window
 proc impedance::read_cases {path} {
-    if {![file readable $path]} {
-        error "no case list at $path"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-
     set cases::window ""
     set result {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach {number line} [cases::entries $path] {
         if {![string is list $line]} {
             error "$path line $number is not a case: $line"
         }
