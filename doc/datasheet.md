@@ -86,6 +86,58 @@ Your stimulator must finish its pulse within the window, and the electrode node 
 
 en passes a two-flop synchroniser, so the sequencer acts on it up to two clocks late. The synchronised en is checked again on the edge where stim would rise, so a window never starts after en has fallen. If en falls inside the stimulation window, stim stays high until the window ends, so that a pulse is never cut in half, and the sequencer then returns to idle. If it falls elsewhere before the transfer, the sequencer returns to idle at once with valid low. Once phi2 has risen, the conversion runs to its end whatever en does, and ip_en keeps the analog blocks powered until busy falls, so every valid carries a reading. ip_en follows the synchronised en one clock later.
 
+## Impedance mode
+
+With zmode high, a conversion measures the electrode's access resistance R instead of a charge residue. Your stimulator sends a biphasic probe of programmed current I, cathodic first, with the isolation switch closed: it sinks I while stim is high and phase is low, and sources I while both are high. It must reverse within 0.2 us of phase's rising edge, and its output must stay between VSS and VDD (its compliance is the monitor's own supply). C1a samples the pin 2 clocks into the first phase and C1b 2 clocks into the second. The blocking capacitor holds the same voltage at both instants, because they lie symmetrically about the reversal, so the samples differ by the jump of the tissue resistor's drop, dV = 2 I R. ZMODE places C3z (3.75 pF) beside C3, which lowers the gain to G_Z, so that dV up to 1.2 V stays inside the output range. Compute
+
+R = (VREF - VOUT) / (2 x 0.3992 x I).
+
+0.3992 is the simulated effective |G_Z|, one value for every corner. The capacitor ratio alone gives 0.4, and the islands' plate loads, which are balanced for the charge-balance mode's excursions, take the effective gain to 0.3986 to 0.3998 over 200 ohm to 5 kohm and the three corners (zconv bench, partly extracted).
+
+### Probe timing
+
+Times are in clocks from the rising clock edge where the conversion starts and busy rises.
+
+| Signal | Impedance mode | Charge-balance mode, for comparison |
+|---|---|---|
+| stim | 0.5 to 8.5 | 3.5 to 3.5 + window |
+| phase | 4.5 to 8.5 | low |
+| PHI1A, PHI1A_BOT | 1 to 3.5, 1 to 2.5 (C1a samples at 2.5) | 0 to 3, 0 to 2 |
+| PHI1B, PHI1B_BOT | 5 to 7.5, 5 to 6.5 (C1b samples at 6.5) | after the window |
+| transfer (PHI2) | 13 to 14 | 8 + window to 9 + window |
+| valid | 16 to 17 | 11 + window to 12 + window |
+| busy falls | 18 | 13 + window |
+
+stim, phase and both sample instants fall on falling clock edges, so the samples lie exactly 2 clocks either side of phase's edge whatever the clock's duty cycle. ip_zmode takes zmode half a clock before the conversion starts and holds it until the next conversion, so C3z's switches never move during one. The window input is ignored in the impedance mode.
+
+### Probe current
+
+In a cathodic-first probe of phase T = 200 us from the pre-pulse level V0, the pin spans V0 - I R - I T/C to V0 + I R, which must stay inside 0.2 to 1.6 V. The largest probe current is therefore the lesser of (V0 - 0.2)/(R + T/C) and (1.6 - V0)/R, with C at its -10% value (0.9 uF). The output range of 0.42 to 1.38 V adds dV = 2 I R of 1.2 V at most. From V0 = 0.9 V:
+
+| R up to | Largest I, pin range | Largest I, output range | dV at the lesser |
+|---|---|---|---|
+| 200 ohm | 1.66 mA | 3.0 mA | 0.66 V |
+| 500 ohm | 0.97 mA | 1.2 mA | 0.97 V |
+| 1 kohm | 0.57 mA | 0.6 mA | 1.15 V |
+| 2 kohm | 0.32 mA | 0.30 mA | 1.2 V |
+| 5 kohm | 0.134 mA | 0.12 mA | 1.2 V |
+
+Start every probe at the smallest current, the one for the largest resistance you expect, and raise it, because a risen impedance is what the mode exists to find. Probe with dV of 0.4 V or more, where the terms below stay well inside 1%.
+
+### Accuracy
+
+The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF from V0 = 0.9 V, with dV of 0.4 and 1.0 V where the rule allows and 0.6 V at 200 ohm, and reads each with the one G_Z above. A probe whose second phase carries 1% less current than the first, about the programmed current, adds (0.01/1.99) T/(2 R C), 0.28% at 200 ohm and 0.9 uF. The sampling path lags a pin ramp by 0.39 us at most at ss_cold (track bench, at the worst pin level), which reads R low by at most that time over C, 0.22% at 200 ohm and 0.9 uF.
+
+| Corner | Worst error, 12 probes | Worst error, 1% phase mismatch | Effective G_Z |
+|---|---|---|---|
+| tt | 0.138% | 0.179% | 0.3987 to 0.3996 |
+| ss_cold | 0.125% | 0.299% | 0.3987 to 0.3991 |
+| ff_hot | 0.163% | 0.132% | 0.3986 to 0.3998 |
+
+### Open lead
+
+With the lead open (10 Mohm) the probe current has nowhere to go, and the stimulator's output stage holds the pin at VSS in the first phase and at VDD in the second. The samples then differ by about VDD, and VOUT goes to the buffer's lower limit, 0.19 V at tt, 0.25 V at ss_cold and 0.34 V at ff_hot, below the 0.42 V of the output range. Read such a VOUT as out of range. The pin stayed within 8 mV beyond the rails, no junction of the pin switches conducts the probe, and a +10 mV charge-balance conversion right after the open-lead probe read within 0.10 mV (zconv bench, 134 uA, partly extracted).
+
 ## Electrical characteristics
 
 VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The OTA, the bias and the switches are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
@@ -127,8 +179,8 @@ With EN low, the disabled current at ff_hot and 70 C is 83.3 nA, of which the 16
 |---|---|---|---|
 | seccds_ota | 166.4 x 104.5 | 17,379 | drawn, layout/seccds_ota.tcl |
 | seccds_bias | 66.8 x 125.7 | 8,401 | drawn, layout/seccds_bias.tcl |
-| seccds_tg, 16 of them | 4.1 x 5.6 each | 370 in all | drawn, layout/seccds_tg.tcl |
-| seccds_caps | not drawn | 8,430 of MIM plate (46 units of 13.54 um) | schematic |
+| seccds_tg, 45 of them | 4.1 x 5.6 each | 1,030 in all | drawn, layout/seccds_tg.tcl |
+| seccds_caps | not drawn | 10,270 of MIM plate (56 units of 13.54 um) | schematic |
 | seccds_buf | not drawn | | schematic |
 
 ## Plots
@@ -161,12 +213,15 @@ The drawn blocks (`make layout`, doc/plots/layout_png.py):
 
 ## Real-number model
 
-model/seccds_model.sv models the IP for chip simulation. VIN, VREF and VOUT are real, and EN and the eight controls are logic, as on the IP. IDD is a real output with the supply current. The model follows the circuit's charge equations. C1a and C1b take their charge when PHI1A_BOT and PHI1B_BOT fall, the islands share charge when PHI2 falls (x = C1 dV/(C1 + 2 C2) + Vos, with the island loads), and in PHI3 VOUT settles with a first-order time constant towards VREF - (C2/C3)(x - Vos), reduced by the finite loop gain. It counts control states that its equations do not cover, such as PHI2 with a bottom-plate switch closed, in `violations`.
+model/seccds_model.sv models the IP for chip simulation. VIN, VREF and VOUT are real, and EN, ZMODE and the eight controls are logic, as on the IP. IDD is a real output with the supply current. The model follows the circuit's charge equations. C1a and C1b take their charge when PHI1A_BOT and PHI1B_BOT fall, the islands share charge when PHI2 falls (x = C1 dV/(C1 + 2 C2) + Vos, with the island loads), and in PHI3 VOUT settles with a first-order time constant towards VREF - (C2/C3')(x - Vos), reduced by the finite loop gain, where C3' is C3, or C3 + C3z with ZMODE high. It counts control states that its equations do not cover, such as PHI2 with a bottom-plate switch closed or ZMODE changing during a conversion, in `violations`.
 
-Its parameters are the effective capacitances with their plate, switch and wire loads, the OTA's gain, the two loops' time constants, the offsets, the charge that Saz and S3r leave, the supply currents and the bias start-up time. The model bench (benches/model/model.tcl) measures them at each corner from block simulations of the extracted blocks, writes them as the model's parameter list, runs the model in Icarus on the same pin levels as a whole transistor conversion at +100 mV, and compares the two VOUTs just before VALID falls. Its defaults are typical values. `make linearity` sweeps the model over -300 to +300 mV at each corner (doc/records/linearity.md). The model does not limit VOUT.
+Its parameters are the effective capacitances with their plate, switch and wire loads, C3z and the load of its mode switches, the OTA's gain, the loops' time constants in both modes, the offsets, the charge that Saz and S3r leave, the supply currents, the number of switches on each control and the bias start-up time. The model bench (benches/model/model.tcl) measures them at each corner from block simulations of the extracted blocks, writes them as the model's parameter list, runs the model in Icarus on the same pin levels as a whole transistor conversion at +100 mV, and compares the two VOUTs just before VALID falls. It also runs the model in the impedance mode with samples 0.2 V either side of VREF and prints its gain in both modes (model_gain and model_gain_z). Its defaults are typical values. `make linearity` sweeps the model over -300 to +300 mV at each corner (doc/records/linearity.md). The model does not limit VOUT.
 
 ## Limitations
 
 - The noise estimate misses the 100 uVrms stretch goal of the specification. It is 150 to 231 uVrms. The capacitors alone account for about 85 uVrms, and reaching 100 uVrms would need a Miller capacitor of 23 pF or more and about 40 uA to keep the loops fast enough, beyond the 25 uA supply row.
-- en and window must be synchronous to clk. trig may be asynchronous.
+- window and zmode must be synchronous to clk. en passes a synchroniser and trig is captured asynchronously.
+- The impedance reading assumes the stimulator's probe current is the programmed I. A phase current off by a fraction moves R_read by the same fraction, and a mismatch between the phases adds the term in section Impedance mode.
+- If en falls inside an impedance probe, the probe still runs to its end, as a charge-balance window does, and its sampling switches still run with the analog blocks off. That conversion gives no reading.
+- The first conversion after power-up finds C1's plates where leakage left them. In `make first-conversion`, triggered 20 ms after power-up, S1a's first closing moved the pin by up to 8.7 mV through 5 kohm, and the first reading was within 0.09 mV at every corner.
 - A conversion started while the bias is still starting reads wrongly, and the sequencer prevents it by waiting 4 clocks after en rises (the bias starts within 29 us).
