@@ -78,10 +78,44 @@ gnuplot error_vs_dv "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out error_vs_dv.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Error at the ADC sample, extracted circuit, conv bench, 24 conversions a corner'
+set title 'Error at the ADC sample, partly extracted circuit, conv bench, 24 conversions a corner'
 set grid
 set key top left
 set xrange \[-220:220\]
+plot [join $data {, }]
+"
+
+# Collect the impedance bench's probes: resistance and signed reading error in percent
+proc probes {corner} {
+    set points {}
+    foreach line [split [slurp [file join [run_folder zconv $corner] post.log]] \n] {
+        if {[regexp {^impedance\s+([0-9.]+) ohm .* R_read ([0-9.]+) ohm} $line -> resistance read]} {
+            lappend points [list $resistance [expr {($read / $resistance - 1.0) * 100.0}]]
+        }
+    }
+    if {[llength $points] != 13} {
+        error "expected 13 probes at $corner, read [llength $points]"
+    }
+    return $points
+}
+
+# Plot the impedance reading's error against the resistance at the three corners
+set data {}
+foreach corner $corners {
+    set path [file join $work impedance_$corner.dat]
+    write $path [join [lmap point [probes $corner] {join $point " "}] \n]\n
+    lappend data "'$path' using 1:2 with points pt 7 ps 1.2 lc rgb '[dict get $colours $corner]' title '$corner'"
+}
+gnuplot impedance_error "set terminal pngcairo size 640,400 font ',10'
+set output '[file join $out impedance_error.png]'
+set xlabel 'tissue resistance R (ohm)'
+set ylabel 'R read with G_Z = 0.3992, error (%)'
+set title 'Impedance mode, partly extracted circuit, zconv bench, 13 probes a corner'
+set grid
+set logscale x
+set key top left
+set xrange \[150:7000\]
+set yrange \[-1:1\]
 plot [join $data {, }]
 "
 
@@ -96,7 +130,7 @@ set multiplot layout 2,1
 set grid
 set xrange \[0.25:1.75\]
 set ylabel 'V'
-set title 'One +100 mV conversion at tt, func bench, extracted circuit'
+set title 'One +100 mV conversion at tt, func bench, partly extracted circuit'
 set key outside right
 plot '$table' using (\$1*1e3):7 with lines lw 2 title 'VIN', \\
      '' using (\$1*1e3):10 with lines lw 2 title 'VOUT', \\
@@ -129,7 +163,7 @@ gnuplot mismatch_histogram "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out mismatch_histogram.png]'
 set xlabel 'input-referred error (mV)'
 set ylabel 'conversions'
-set title 'Error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V, extracted circuit'
+set title 'Error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V, partly extracted circuit'
 set grid
 set style fill solid 0.6
 set boxwidth 0.045
@@ -152,7 +186,7 @@ gnuplot model_vs_transistors "set terminal pngcairo size 640,420 font ',10'
 set output '[file join $out model_vs_transistors.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Error at VOUT: model (lines, from 0.9 V) and extracted circuit (points)'
+set title 'Error at VOUT: model (lines, from 0.9 V) and partly extracted circuit (points)'
 set grid
 set key outside right
 set xrange \[-220:220\]
