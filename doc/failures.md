@@ -142,3 +142,7 @@ With eight plate-switch gates on each island, the gain at tt read 2.3968. The ad
 ## The pin's step read a plate switch's kick
 
 After the plate switches grew to eight gates, the conv bench's own check failed at 0.4 V and +1 mV, where the pin stepped 1.045 mV. The pin level was read at the instant PHI1A_BOT falls, and the table's 0.5 us points spread the kick of the opening switch over that instant, 52 uV on a 1 mV step. The pin is now read 1 us before each plate switch opens, which gives 0.993 mV.
+
+## The longest window's error grew to 0.47 mV
+
+With eight plate-switch gates on each island, `make long-window` (window of 255 clocks at ff_hot) read 0.47 and 0.38 mV at +-200 mV, where the single gates read 0.10 mV. Both readings moved by the same -0.43 mV, an offset that grows with the window. While STIM is high the isolation switch is open and the pin floats, and in the bench it leaks from 0.90 to 0.80 V over 12 ms. C1a's pin plate follows it through the open S1a gates, island a follows the pin plate through C1a, and the eight open S1ae gates then leak island a's charge towards the OTA's output at the 0.1 V that this leaves across them. The error stays inside the 1 mV error row and the 0.5 mV stretch row at the longest window, and the conv bench's window of 10 clocks reads 0.18 mV or less at every corner, so the design was kept and the datasheet gives the longest window's figure. Holding the pin plate through the window would remove the drift, but it changes the sequence that the review of the first landing fixed.
