@@ -6,14 +6,14 @@ The real-number model converts dV from -300 to +300 mV in 1 mV steps from 0.4, 0
 
 | Corner | Level (V) | Gain | Offset (mV) | Deviation from the line (uV) | Worst error, +-200 mV (mV) | Worst error, +-300 mV (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.4 | 2.40001 | -0.0219 | 0.00 | 0.0224 | 0.0226 |
-| tt | 0.9 | 2.40001 | -0.0219 | 0.00 | 0.0224 | 0.0226 |
-| tt | 1.4 | 2.40001 | -0.0219 | 0.00 | 0.0224 | 0.0226 |
-| ss_cold | 0.4 | 2.39995 | -0.0269 | 0.00 | 0.0310 | 0.0330 |
-| ss_cold | 0.9 | 2.39995 | -0.0269 | 0.00 | 0.0310 | 0.0330 |
-| ss_cold | 1.4 | 2.39995 | -0.0269 | 0.00 | 0.0310 | 0.0330 |
-| ff_hot | 0.4 | 2.39986 | -0.0130 | 0.00 | 0.0244 | 0.0301 |
-| ff_hot | 0.9 | 2.39986 | -0.0130 | 0.00 | 0.0244 | 0.0301 |
-| ff_hot | 1.4 | 2.39986 | -0.0130 | 0.00 | 0.0244 | 0.0301 |
+| tt | 0.4 | 2.40015 | -0.0219 | 0.00 | 0.0342 | 0.0404 |
+| tt | 0.9 | 2.40015 | -0.0219 | 0.00 | 0.0342 | 0.0404 |
+| tt | 1.4 | 2.40015 | -0.0219 | 0.00 | 0.0342 | 0.0404 |
+| ss_cold | 0.4 | 2.39998 | -0.0269 | 0.00 | 0.0287 | 0.0296 |
+| ss_cold | 0.9 | 2.39998 | -0.0269 | 0.00 | 0.0287 | 0.0296 |
+| ss_cold | 1.4 | 2.39998 | -0.0269 | 0.00 | 0.0287 | 0.0296 |
+| ff_hot | 0.4 | 2.40016 | -0.0130 | 0.00 | 0.0266 | 0.0334 |
+| ff_hot | 0.9 | 2.40016 | -0.0130 | 0.00 | 0.0266 | 0.0334 |
+| ff_hot | 1.4 | 2.40016 | -0.0130 | 0.00 | 0.0266 | 0.0334 |
 
 The offset is the line's input-referred intercept and the deviation is output-referred. The sweep's readings are in build/records/linearity_CORNER.txt (level, step in mV, input-referred error in mV), which the datasheet's plots read.
