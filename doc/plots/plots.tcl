@@ -80,7 +80,7 @@ set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
 set title 'Error at the ADC sample, partly extracted circuit, conv bench, 24 conversions a corner'
 set grid
-set key top left
+set key top right
 set xrange \[-220:220\]
 plot [join $data {, }]
 "
@@ -115,6 +115,7 @@ set grid
 set logscale x
 set key top left
 set xrange \[150:7000\]
+set xtics (200, 500, 1000, 2000, 5000)
 set yrange \[-1:1\]
 plot [join $data {, }]
 "
@@ -186,7 +187,7 @@ gnuplot model_vs_transistors "set terminal pngcairo size 640,420 font ',10'
 set output '[file join $out model_vs_transistors.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Error at VOUT: model (lines, from 0.9 V) and partly extracted circuit (points)'
+set title 'Error at VOUT, model (lines, from 0.9 V) and transistors (points)'
 set grid
 set key outside right
 set xrange \[-220:220\]

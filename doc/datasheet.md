@@ -140,38 +140,49 @@ With the lead open (10 Mohm) the probe current has nowhere to go, and the stimul
 
 ## Electrical characteristics
 
-VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The OTA, the bias and the switches are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
+VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). "Partly extracted" means that the OTA, the bias and every switch are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads, since those two are not drawn yet. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
-| Gain magnitude, (VOUT(-dV) - VOUT(+dV))/(2 dV) | 2.3987 | 2.3992 to 2.3995 | 2.3996 | V/V | dV of 10 to 200 mV from 0.4, 0.9 and 1.4 V | extracted layout, conv |
-| Input-referred error at the ADC sample | | 0.120 | 0.254 | mV | every conv case, nominal; max at ff_hot | extracted layout, conv |
-| Input-referred error at the ADC sample, 10 seeds | | 0.173 | 0.311 | mV | every conv case, 10 mismatch seeds a corner; max at ff_hot | extracted layout, conv |
-| Input-referred error, 100 seeds at tt | | | 0.216 | mV | +-200 mV from 0.4 and 1.4 V | extracted layout, `make mismatch` |
-| Settling at the ADC sample, input-referred | | 0.166 | 0.166 | mV | estimate, see below | extracted layout, conv |
-| Reading of +100 mV through 1.1 uF and 5 kohm | 99.949 | 100.01 | 100.11 | mV | from 0.9 V | extracted layout, func |
-| Phase margin, amplify loop | 88.7 | 89.4 | 101.6 | deg | with switch resistances and the ADC load | extracted layout, stab |
-| Phase margin, autozero loops | 66.1 | 66.7 | 69.7 | deg | worst of idle, sample and transfer | extracted layout, stab |
+| Gain magnitude, (VOUT(-dV) - VOUT(+dV))/(2 dV) | 2.3987 | 2.3993 to 2.3996 | 2.3997 | V/V | dV of 10 to 200 mV from 0.4, 0.9 and 1.4 V | partly extracted, conv |
+| Input-referred error at the ADC sample | | 0.113 | 0.180 | mV | every conv case, nominal; max at ff_hot | partly extracted, conv |
+| Input-referred error at the ADC sample, 10 seeds | | 0.162 | 0.236 | mV | every conv case, 10 mismatch seeds a corner; max at ff_hot | partly extracted, conv |
+| Input-referred error, 100 seeds at tt | | | 0.199 | mV | +-200 mV from 0.4 and 1.4 V | partly extracted, `make mismatch` |
+| Settling at the ADC sample, input-referred | | 0.049 | 0.081 | mV | estimate, see below | partly extracted, conv |
+| Reading of +100 mV through 1.1 uF and 5 kohm | 99.954 | 100.01 | 100.08 | mV | from 0.9 V | partly extracted, func |
+| First reading after 20 ms of idle from power-up, error | | 0.020 | 0.089 | mV | +100 mV through 1.1 uF and 5 kohm | partly extracted, `make first-conversion` |
+| Impedance reading error, abs(R_read/R - 1) | | 0.138 | 0.163 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3992 | partly extracted, zconv |
+| Impedance reading error, 1% phase mismatch | | 0.179 | 0.299 | % | 200 ohm, 0.9 uF, 1 mA; max at ss_cold | partly extracted, zconv |
+| Open lead, VOUT | 0.188 | 0.188 | 0.336 | V | 10 Mohm, 134 uA | partly extracted, zconv |
+| Open lead, pin beyond the rails | | 2.1 | 7.5 | mV | 10 Mohm, 134 uA | partly extracted, zconv |
+| Conversion of +10 mV after an open lead, error | | 0.033 | 0.099 | mV | | partly extracted, zconv |
+| Sampling path lag behind a pin ramp | 0.006 | 0.021 | 0.388 | us | worst pin level of 0.2 to 1.6 V; max at ss_cold | partly extracted, track |
+| Phase margin, amplify loop | 88.7 | 89.4 | 101.6 | deg | with switch resistances and the ADC load | partly extracted, stab |
+| Phase margin, amplify loop with C3z | 83.8 | 84.9 | 84.9 | deg | impedance mode | partly extracted, stab |
+| Phase margin, autozero loops | 65.1 | 65.9 | 65.9 | deg | worst of idle, sample and transfer | partly extracted, stab |
+| Phase margin, autozero loops with C3z | 61.1 | 61.1 | 64.7 | deg | impedance mode | partly extracted, stab |
 | Phase margin, buffer at unity gain | 73.5 | 84.1 | 106.8 | deg | 4 pF load | schematic, stab |
 | Bias start-up error | | 0 | 0 | % | supply ramps of 10 us to 10 ms, 100 us after the ramp | extracted layout, startup |
-| Bias start-up time after EN | 14.6 | 18.5 | 28.6 | us | OTA output within 1 mV | extracted layout, model bench |
-| Supply current, converting | 11.95 | 15.44 | 19.99 | uA | average over a conversion | extracted layout, func |
-| Supply current, EN low | | | 83.3 | nA | ff_hot, 70 C | extracted layout, idle |
-| Input-referred noise | 150 | 203 | 231 | uVrms | estimate from .noise | extracted layout, noise |
-| Model against the transistors, output-referred | 0.056 | 0.056 | 0.122 | mV | +100 mV from 0.9 V | model and extracted layout, model bench |
-| Model gain | 2.39986 | 2.40001 | 2.40001 | V/V | -300 to +300 mV | model, `make linearity` |
-| Error at +-200 mV after a 255-clock window | | | 0.104 | mV | ff_hot, 70 C | extracted layout, `make long-window` |
-| Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | | RTL in Icarus, seq |
-| Sequencer setup slack, hold slack | 2.386, 0.167 | | | ns | routed on sky130hd, slow and fast Liberty corners, 5% derate, 20 kHz | routed netlist, flow |
+| Bias start-up time after EN | 14.6 | 18.5 | 28.6 | us | OTA output within 1 mV | partly extracted, model bench |
+| Supply current, converting | 11.95 | 15.44 | 20.10 | uA | average over a conversion | partly extracted, func |
+| Supply current, EN low | | | 127.3 | nA | ff_hot, 70 C | partly extracted, idle |
+| Input-referred noise | 161 | 205 | 232 | uVrms | estimate from .noise | partly extracted, noise |
+| Model against the transistors, output-referred | 0.014 | 0.074 | 0.117 | mV | +100 mV from 0.9 V | model and partly extracted circuit, model bench |
+| Model gain | 2.3993 | 2.3996 | 2.3998 | V/V | +100 mV from 0.9 V | model, model bench |
+| Model gain in the impedance mode | 0.39825 | 0.39843 | 0.39858 | V/V | samples 0.2 V either side of VREF | model, model bench |
+| Error at +-200 mV after a 255-clock window | | | 0.474 | mV | ff_hot, 70 C | partly extracted, `make long-window` |
+| Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | both modes | RTL in Icarus, seq |
+| Sequencer setup slack, hold slack | 2.364, 0.116 | | | ns | worst of every group, slow and fast Liberty corners, 5% derate, 20 kHz | routed netlist, flow |
+| Sequencer clock-group setup slack, hold slack | 24,988, 0.150 | | | ns | setup at the slow corner, hold at the fast one; the worst of every group is the reset bound (slow) and removal (fast) | routed netlist, flow |
 | Sequencer routing and antenna violations | | 0 | | | | routed layout, flow |
 
 Min and max are over tt, ss_cold and ff_hot, and Typ is the tt figure, the worst of its cases where a row has several. Where a row holds fewer corners, the conditions say so. The error rows take the reading from the ADC's own 4 pF sample, so they include the charge of the ADC's sampling switch, about 0.04 mV at tt, which the reading at VOUT itself does not have.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 90 uV, sample after 29 uV, C2's reset 96 uV, the transfer 20 uV, C3's reset 131 uV and the amplify step 325 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
+The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 91 uV, sample after 29 uV, C2's reset 96 uV, the transfer 20 uV, C3's reset 131 uV and the amplify step 325 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
 
-The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.104 mV of error at +-200 mV at ff_hot (`make long-window`, extracted layout), so every window is within the leakage budget.
+The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.474 mV of error at +-200 mV at ff_hot (`make long-window`, partly extracted), which keeps every window inside the 1 mV error limit. While stim is high the pin floats behind your isolation switch, and a drifting pin pulls island a through C1a, where the eight open S1ae gates leak its charge, so keep the window as short as your pulse allows. A window of 10 clocks reads 0.18 mV or less at every corner.
 
-With EN low, the disabled current at ff_hot and 70 C is 83.3 nA, of which the 16 switches' inverters draw 83.1 nA (about 5.2 nA each), the bias 0.06 nA, the OTA 0.02 nA and the buffer 0.04 nA (idle bench, extracted layout).
+With EN low, the disabled current at ff_hot and 70 C is 127.3 nA, of which the 45 switches draw 124.9 nA, the bias 0.06 nA, the OTA 2.4 nA and the buffer 0.04 nA (idle bench, partly extracted). Nearly all of the switches' share flows in the six inverters whose control is high in idle (Saz, S3r, Sc2a, Sc2b and C3z's hold pair), about 21 nA each through the inverter's off pfet.
 
 ## Area
 
@@ -185,15 +196,15 @@ With EN low, the disabled current at ff_hot and 70 C is 83.3 nA, of which the 16
 
 ## Plots
 
-The error of every conv conversion at the three corners (extracted layout, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone):
+The error of every conv conversion at the three corners (partly extracted, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone):
 
 ![error against dV](plots/error_vs_dv.png)
 
-One +100 mV conversion through 1.1 uF and 5 kohm at tt (func bench, extracted layout):
+One +100 mV conversion through 1.1 uF and 5 kohm at tt (func bench, partly extracted):
 
 ![one conversion](plots/conversion.png)
 
-The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mismatch`, extracted layout):
+The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mismatch`, partly extracted):
 
 ![100-seed histogram](plots/mismatch_histogram.png)
 
@@ -201,7 +212,11 @@ The real-number model against the transistors (`make linearity` for the model, t
 
 ![model against transistors](plots/model_vs_transistors.png)
 
-Both are read at VOUT just before VALID falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.16 mV (ss_cold) and 0.25 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.59 mV at VOUT. The model's gain is about 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.1 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
+Both are read at VOUT 6 us before VALID falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.20 mV (ss_cold) and 0.20 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.48 mV at VOUT. The model's gain is 0.05 to 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.06 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
+
+The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3992 (zconv bench, partly extracted, the same run):
+
+![impedance error](plots/impedance_error.png)
 
 The drawn blocks (`make layout`, doc/plots/layout_png.py):
 
@@ -209,7 +224,7 @@ The drawn blocks (`make layout`, doc/plots/layout_png.py):
 |---|---|---|
 | ![OTA](plots/seccds_ota.png) | ![bias](plots/seccds_bias.png) | ![switch](plots/seccds_tg.png) |
 
-`tclsh doc/plots/plots.tcl RUN_FOLDER` redraws the first four from a sign-off run folder, doc/records/mismatch.md and `make linearity`'s sweeps, with gnuplot.
+`tclsh doc/plots/plots.tcl RUN_FOLDER` redraws the first five from a sign-off run folder, doc/records/mismatch.md and `make linearity`'s sweeps, with gnuplot.
 
 ## Real-number model
 
