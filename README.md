@@ -48,33 +48,40 @@ Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`). The
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3987 | V/V | ss_cold | 2.3987 | 2.3996 | met on the schematic |
-| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.3112 | mV | ff_hot sample 5 | 3.9388e-05 | 0.3112 | met on the schematic |
-| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.1662 | mV | tt | 1.068e-07 | 0.1662 | met on the schematic |
-| Input-referred error at every corner, without mismatch | at most 0.5 | 0.25422 | mV | ff_hot | 0.00011638 | 0.25422 | met on the schematic (stretch) |
+| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3987 | V/V | ss_cold | 2.3987 | 2.3997 | met on the schematic |
+| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.23563 | mV | ff_hot sample 5 | 0.0001691 | 0.23563 | met on the schematic |
+| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.081228 | mV | ff_hot | 4.7294e-08 | 0.081228 | met on the schematic |
+| Input-referred error at every corner, without mismatch | at most 0.5 | 0.1795 | mV | ff_hot | 0.00087224 | 0.1795 | met on the schematic (stretch) |
 | Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 100.01 | mV | tt | 100.01 | 100.01 | met on the schematic |
-| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 100.11 | mV | ff_hot | 99.949 | 100.11 | met on the schematic |
-| OTA phase margin in the phi3 feedback configuration | at least 60 | 88.662 | deg | ff_hot | 88.662 | 101.56 | met on the schematic |
-| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 66.064 | deg | ff_hot | 66.064 | 69.652 | met on the schematic |
+| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 100.08 | mV | ff_hot | 99.954 | 100.08 | met on the schematic |
+| OTA phase margin in the phi3 feedback configuration | at least 60 | 88.66 | deg | ff_hot | 88.66 | 101.55 | met on the schematic |
+| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 65.149 | deg | ss_cold | 65.149 | 65.927 | met on the schematic |
 | Output buffer phase margin at unity gain with the 4 pF ADC load | at least 60 | 73.499 | deg | ff_hot | 73.499 | 106.79 | met on the schematic |
 | Bias current 100 us after each supply ramp, against its forced-on value | at most 5 | 0 | % | tt tramp=10u | 0 | 0 | met |
-| Supply current while converting | at most 25 | 15.437 | uA | tt | 15.437 | 15.437 | met on the schematic |
-| Supply current with EN low | at most 200 | 83.25 | nA | ff_hot | 83.25 | 83.25 | met on the schematic |
-| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.12235 | mV | ss_cold | 0.056364 | 0.12235 | met on the schematic |
+| Supply current while converting | at most 25 | 15.44 | uA | tt | 15.44 | 15.44 | met on the schematic |
+| Supply current with EN low | at most 200 | 127.34 | nA | ff_hot | 127.34 | 127.34 | met on the schematic |
+| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.11724 | mV | ss_cold | 0.01365 | 0.11724 | met on the schematic |
 | Self-checking sequencer bench against the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.3861 | ns | tt | 2.3861 | 2.3861 | met |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1665 | ns | tt | 0.1665 | 0.1665 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.364 | ns | slow, reset bound | 2.364 | 2.364 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1161 | ns | fast, reset removal | 0.1161 | 0.1161 | met |
 | Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred noise in uVrms, estimated from .noise | at most 100 | 231.38 | uV | ff_hot | 150.13 | 231.38 | missed on the schematic (stretch) |
+| Input-referred noise in uVrms, estimated from .noise | at most 100 | 232.09 | uV | ff_hot | 161.11 | 232.09 | missed on the schematic (stretch) |
+| Electrode resistance read with the datasheet's one G_Z, 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V and a 1% phase-current mismatch, error | at most 1 | 0.29918 | % | ss_cold | 0.019869 | 0.29918 | met on the schematic |
+| Pin inside VSS - 0.1 V to VDD + 0.1 V while an open lead (10 Mohm) is probed, least margin | at least 0 | 92.51 | mV | ff_hot | 92.51 | 97.899 | met on the schematic |
+| Input-referred error of a +10 mV charge-balance conversion after an open-lead probe | at most 1 | 0.099339 | mV | ff_hot | 0.012145 | 0.099339 | met on the schematic |
+| OTA phase margin in the phi3 feedback configuration with C3 and C3z | at least 60 | 83.805 | deg | ss_cold | 83.805 | 84.867 | met on the schematic |
+| OTA phase margin in unity-gain autozero with C3z on the summing node | at least 45 | 61.092 | deg | tt | 61.092 | 64.66 | met on the schematic |
+| Lag of C1a and C1b behind a pin ramp through the pin and plate switches, every pin level from 0.2 to 1.6 V | at most 0.5 | 0.38768 | us | ss_cold | 0.0061563 | 0.38768 | met on the schematic |
+| Gain magnitude of the real-number model, from its block simulations at the corner | at least 2.376, at most 2.424 | 2.3993 | V/V | ss_cold | 2.3993 | 2.3998 | met on the schematic |
 
 The noise is an estimate from .noise of each network that a switch freezes, weighted to the input (benches/noise.sp), since ngspice has no periodic noise analysis. The capacitors' kT/C gives about 85 uVrms, and the OTA's noise, sampled four times before the ADC takes VOUT, gives the rest. The stretch row is missed, and doc/failures.md records three tries and why 100 uVrms is out of reach within the 25 uA supply row.
 
-The settling figure at tt is inflated by the trapezoidal rule's ringing on VOUT after the ADC load connects at VALID's rise. In that conversion VOUT moves by less than 10 uV over the last 13 us before the ADC takes it.
+The last seven rows are the project's own, beyond the specification: the impedance mode's reading, open lead and loops, the sampling path's lag, and the model's own gain. The flow rows are judged at the nominal corner by signoff, and the flow script takes each figure as the worst over its slow and fast Liberty corners. It prints the clock group's slack apart, 24,988 ns of setup at slow and 0.150 ns of hold at fast, so the worst figures are the reset's max_delay bound and its removal check.
 
-With EN low at ff_hot, the idle bench breaks the current down as 0.06 nA in the bias, 0.02 nA in the OTA, 0.04 nA in the buffer and 83.1 nA in the 16 switches' inverters, about 5.2 nA each.
+With EN low at ff_hot, the idle bench breaks the current down as 0.06 nA in the bias, 2.4 nA in the OTA, 0.04 nA in the buffer and 124.9 nA in the 45 switches, nearly all of it in the six inverters whose control is high in idle, about 21 nA each.
 
-Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml), which checks DRC and LVS and holds one row on that block's extracted netlist. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds, the longest window and the model's linearity. doc/datasheet.md is the user's guide, with the electrical characteristics and their sources.
+Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml), which checks DRC and LVS and holds one row on that block's extracted netlist. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds, the longest window, the first conversions after power-up and the model's linearity. doc/datasheet.md is the user's guide, with the electrical characteristics and their sources.
 
 ## Ports
 

@@ -212,7 +212,7 @@ The real-number model against the transistors (`make linearity` for the model, t
 
 ![model against transistors](plots/model_vs_transistors.png)
 
-Both are read at VOUT 6 us before VALID falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.20 mV (ss_cold) and 0.20 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.48 mV at VOUT. The model's gain is 0.05 to 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.06 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
+Both are read at VOUT, the transistors 6 us before VALID falls and the model as it falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.20 mV (ss_cold) and 0.20 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.48 mV at VOUT. The model's gain is 0.05 to 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.06 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
 
 The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3992 (zconv bench, partly extracted, the same run):
 
