@@ -198,8 +198,8 @@ Findings of the review of the first landing
        with its output at 1.38 V.
      - degrades settling and gain
      - No change. The conv bench's +-200 mV cases put the output at 0.42 and 1.38 V.
-       In the sign-off run they read 0.074 to 0.142 mV of error at ss_cold and 0.080
-       to 0.254 mV at ff_hot, each settled within 0.037 mV, against 1.0 and 0.5 mV.
+       In the sign-off run they read 0.066 to 0.151 mV of error at ss_cold and 0.054
+       to 0.180 mV at ff_hot, each settled within 0.070 mV, against 1.0 and 0.5 mV.
      - conv bench, its +-200 mV cases at ss_cold and ff_hot
    * - V8
      - The disabled current was not accounted for.
