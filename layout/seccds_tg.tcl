@@ -1,170 +1,144 @@
 # seccds_tg layout
 
 # device sizes in um
-set invn_w 0.42
-set invp_w 0.84
-set switch_w 1.0
-set gate_l 0.15
+set inverter_n_width 0.42
+set inverter_p_width 0.84
+set switch_width 1.0
+set gate_length 0.15
 
-# Geometry of the kit's nf 1 generator for l 0.15, in 5 nm units from the ring
-# centre. The ring's outer half-height is half the width plus the extra below.
-# Leaving out one gate contact takes 31 off it and shifts the channel by as much
+# Geometry of the kit's nf 1 generator for l 0.15, in um from the ring centre.
+# The ring's outer half-height is half the width plus the extra below. Leaving
+# out one gate contact takes 0.155 um off it and shifts the channel by as much
 # towards the open end.
-set nring_extra 174
-set pring_extra 183
-set contact_step 31
-set npad_extra 55
-set ppad_extra 64
-set ring_outer 175
-set ring_inner 141
-set ring_width 34
-set strip_inner 21
-set strip_outer 67
-set li_strip_inner 27
-set pad_half_width 29
-set pad_half_height 23
+set n_ring_extra 0.87
+set p_ring_extra 0.915
+set contact_step 0.155
+set n_pad_extra 0.275
+set p_pad_extra 0.32
+set ring_outer 0.875
+set ring_inner 0.705
+set ring_width 0.17
+set strip_inner 0.105
+set strip_outer 0.335
+set li_strip_inner 0.135
+set pad_half_width 0.145
+set pad_half_height 0.115
 
-# floorplan in 5 nm units
-set tap_space 54
-set row_gap 72
-set ctlb_x 60
-set wire_width 46
-
-# Convert um to 5 nm units
-proc units {um} {
-    return [expr {int(round($um * 200))}]
-}
-
-# Paint one rectangle in 5 nm units
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Label a port on metal1
-proc port_label {name x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c metal1
-    port make
-}
-
-# Place a generated device with its ring centre at x y
-proc place {name type w l top bottom x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name w $w l $l nf 1 guard 1 topc $top botc $bottom
-    select cell $name
-    set bounds [select bbox]
-    set cx [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
-    set cy [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
-    box values $cx $cy $cx $cy
-    move to [expr {$x * 0.005}]um [expr {$y * 0.005}]um
-    select clear
-    puts "placed $name ($type w $w l $l) at [expr {$x * 0.005}] [expr {$y * 0.005}] um"
-}
+# floorplan in um
+set tap_space 0.27
+set row_gap 0.36
+set ctlb_offset 0.3
+set wire_width 0.23
 
 load seccds_tg -silent
-snap internal
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# half-widths in 5 nm units
-set invn_half [expr {[units $invn_w] / 2}]
-set invp_half [expr {[units $invp_w] / 2}]
-set switch_half [expr {[units $switch_w] / 2}]
+set inverter_n_half [expr {$inverter_n_width / 2.0}]
+set inverter_p_half [expr {$inverter_p_width / 2.0}]
+set switch_half [expr {$switch_width / 2.0}]
 
 # Place the n row below y 0 and the p row above the gap, every ring edge aligned
 # to the gap. The switch has the left column and the inverter the right one, with
 # the inverter's sources facing the switch, so that its gate drives run away from
 # A and B. The rings stay apart because Magic refuses contacts that partially
 # overlap between subcells.
-set x1 0
+set x1 0.0
 set x2 [expr {2 * $ring_outer + $tap_space}]
-set invn_y [expr {-($invn_half + $nring_extra)}]
-set switchn_y [expr {-($switch_half + $nring_extra - $contact_step)}]
-set invp_y [expr {$row_gap + $invp_half + $pring_extra - $contact_step}]
-set switchp_y [expr {$row_gap + $switch_half + $pring_extra - $contact_step}]
+set inverter_n_y [expr {-($inverter_n_half + $n_ring_extra)}]
+set switch_n_y [expr {-($switch_half + $n_ring_extra - $contact_step)}]
+set inverter_p_y [expr {$row_gap + $inverter_p_half + $p_ring_extra - $contact_step}]
+set switch_p_y [expr {$row_gap + $switch_half + $p_ring_extra - $contact_step}]
 
-place switchn sky130_fd_pr__nfet_01v8 $switch_w $gate_l 0 1 $x1 $switchn_y
-place switchp sky130_fd_pr__pfet_01v8 $switch_w $gate_l 1 0 $x1 $switchp_y
-place invn sky130_fd_pr__nfet_01v8 $invn_w $gate_l 1 1 $x2 $invn_y
-place invp sky130_fd_pr__pfet_01v8 $invp_w $gate_l 0 1 $x2 $invp_y
+place sky130_fd_pr__nfet_01v8 switch_n $x1 $switch_n_y N \
+    w $switch_width l $gate_length nf 1 guard 1 topc 0 botc 1
+place sky130_fd_pr__pfet_01v8 switch_p $x1 $switch_p_y N \
+    w $switch_width l $gate_length nf 1 guard 1 topc 1 botc 0
+place sky130_fd_pr__nfet_01v8 inverter_n $x2 $inverter_n_y N \
+    w $inverter_n_width l $gate_length nf 1 guard 1 topc 1 botc 1
+place sky130_fd_pr__pfet_01v8 inverter_p $x2 $inverter_p_y N \
+    w $inverter_p_width l $gate_length nf 1 guard 1 topc 0 botc 1
 
-# channel centres and gate pad centres
-set invn_channel $invn_y
-set invp_channel [expr {$invp_y + $contact_step}]
-set switchn_channel [expr {$switchn_y + $contact_step}]
-set switchp_channel [expr {$switchp_y - $contact_step}]
-set invn_top_pad [expr {$invn_channel + $invn_half + $npad_extra}]
-set invn_bottom_pad [expr {$invn_channel - $invn_half - $npad_extra}]
-set invp_bottom_pad [expr {$invp_channel - $invp_half - $ppad_extra}]
-set switchn_pad [expr {$switchn_channel - $switch_half - $npad_extra}]
-set switchp_pad [expr {$switchp_channel + $switch_half + $ppad_extra}]
+# Find the channel centres and gate pad centres
+set inverter_n_channel $inverter_n_y
+set inverter_p_channel [expr {$inverter_p_y + $contact_step}]
+set switch_n_channel [expr {$switch_n_y + $contact_step}]
+set switch_p_channel [expr {$switch_p_y - $contact_step}]
+set inverter_n_top_pad [expr {$inverter_n_channel + $inverter_n_half + $n_pad_extra}]
+set inverter_n_bottom_pad [expr {$inverter_n_channel - $inverter_n_half - $n_pad_extra}]
+set inverter_p_bottom_pad [expr {$inverter_p_channel - $inverter_p_half - $p_pad_extra}]
+set switch_n_pad [expr {$switch_n_channel - $switch_half - $n_pad_extra}]
+set switch_p_pad [expr {$switch_p_channel + $switch_half + $p_pad_extra}]
 
 # Tie the inverter sources to their rings on li
-foreach channel [list $invn_channel $invp_channel] {
-    rect locali [expr {$x2 - $ring_outer}] [expr {$channel - 17}] [expr {$x2 - $li_strip_inner}] [expr {$channel + 17}]
+foreach channel [list $inverter_n_channel $inverter_p_channel] {
+    rect locali [expr {$x2 - $ring_outer}] [expr {$channel - 0.085}] \
+        [expr {$x2 - $li_strip_inner}] [expr {$channel + 0.085}]
 }
 
 # Route CTL to the three gates
 # Both gate wires run just inside the switch rings' outer sides, as far as they can
 # get from the ends of the A and B strips, because every fF on A or B moves the gain.
-set switchn_ring_bottom [expr {$switchn_y - ($switch_half + $nring_extra - $contact_step)}]
-set ctl_bottom [expr {$switchn_ring_bottom + $ring_width}]
+set switch_n_ring_bottom [expr {$switch_n_y - ($switch_half + $n_ring_extra - $contact_step)}]
+set ctl_bottom [expr {$switch_n_ring_bottom + $ring_width}]
 set ctl_top [expr {$ctl_bottom + $wire_width}]
 set left [expr {$x2 - $pad_half_width}]
 set right [expr {$x2 + $pad_half_width}]
-rect metal1 $left [expr {$invn_top_pad - $pad_half_height}] $right [expr {$invp_bottom_pad + $pad_half_height}]
-rect metal1 $left $ctl_bottom $right [expr {$invn_bottom_pad + $pad_half_height}]
+rect metal1 $left [expr {$inverter_n_top_pad - $pad_half_height}] \
+    $right [expr {$inverter_p_bottom_pad + $pad_half_height}]
+rect metal1 $left $ctl_bottom $right [expr {$inverter_n_bottom_pad + $pad_half_height}]
 rect metal1 [expr {$x1 - $pad_half_width}] $ctl_bottom $right $ctl_top
-rect metal1 [expr {$x1 - $pad_half_width}] $ctl_bottom [expr {$x1 + $pad_half_width}] [expr {$switchn_pad + $pad_half_height}]
+rect metal1 [expr {$x1 - $pad_half_width}] $ctl_bottom \
+    [expr {$x1 + $pad_half_width}] [expr {$switch_n_pad + $pad_half_height}]
 
 # Route ctlb from the inverter drains to the p switch gate
-set switchp_ring_top [expr {$switchp_y + $switch_half + $pring_extra - $contact_step}]
-set ctlb_top [expr {$switchp_ring_top - $ring_width}]
+set switch_p_ring_top [expr {$switch_p_y + $switch_half + $p_ring_extra - $contact_step}]
+set ctlb_top [expr {$switch_p_ring_top - $ring_width}]
 set ctlb_bottom [expr {$ctlb_top - $wire_width}]
-set ctlb_left [expr {$x2 + $ctlb_x}]
+set ctlb_left [expr {$x2 + $ctlb_offset}]
 set ctlb_right [expr {$ctlb_left + $wire_width}]
-rect metal1 $ctlb_left [expr {$invn_channel - $invn_half}] $ctlb_right $ctlb_top
+rect metal1 $ctlb_left [expr {$inverter_n_channel - $inverter_n_half}] $ctlb_right $ctlb_top
 rect metal1 [expr {$x1 - $pad_half_width}] $ctlb_bottom $ctlb_right $ctlb_top
-rect metal1 [expr {$x1 - $pad_half_width}] [expr {$switchp_pad - $pad_half_height}] [expr {$x1 + $pad_half_width}] $ctlb_top
+rect metal1 [expr {$x1 - $pad_half_width}] [expr {$switch_p_pad - $pad_half_height}] \
+    [expr {$x1 + $pad_half_width}] $ctlb_top
 
 # Join the switch terminals straight across the gap
-set terminal_bottom [expr {$switchn_channel + $switch_half - 40}]
-set terminal_top [expr {$switchp_channel - $switch_half + 40}]
+set terminal_bottom [expr {$switch_n_channel + $switch_half - 0.2}]
+set terminal_top [expr {$switch_p_channel - $switch_half + 0.2}]
 rect metal1 [expr {$x1 - $strip_outer}] $terminal_bottom [expr {$x1 - $strip_inner}] $terminal_top
 rect metal1 [expr {$x1 + $strip_inner}] $terminal_bottom [expr {$x1 + $strip_outer}] $terminal_top
 
 # Contact the outer ring sides of the inverter for the supplies
 set bar_left [expr {$x2 + $ring_inner}]
 set bar_right [expr {$x2 + $ring_outer}]
-foreach channel [list $invn_channel $invp_channel] {
-    rect mcon $bar_left [expr {$channel - 40}] $bar_right [expr {$channel + 40}]
-    rect metal1 [expr {$bar_left - 6}] [expr {$channel - 52}] [expr {$bar_right + 6}] [expr {$channel + 52}]
+foreach channel [list $inverter_n_channel $inverter_p_channel] {
+    rect mcon $bar_left [expr {$channel - 0.2}] $bar_right [expr {$channel + 0.2}]
+    rect metal1 [expr {$bar_left - 0.03}] [expr {$channel - 0.26}] \
+        [expr {$bar_right + 0.03}] [expr {$channel + 0.26}]
+}
+
+# Contact the switch rings on the sides that face the inverter, and join each to
+# the inverter's ring, which carries the supply. The straps stay below and above
+# the switch's diffusion, because every fF on A or B moves the gain.
+set strap_left [expr {$x1 + $ring_inner}]
+set strap_right [expr {$x2 - $ring_inner}]
+set n_strap_bottom [expr {$ctl_top + 0.14}]
+set p_strap_top [expr {$ctlb_bottom - 0.14}]
+foreach {bottom top} [list $n_strap_bottom [expr {$n_strap_bottom + 0.29}] \
+        [expr {$p_strap_top - 0.29}] $p_strap_top] {
+    foreach x [list [expr {$x1 + $ring_inner}] [expr {$x2 - $ring_outer}]] {
+        rect mcon $x [expr {$bottom + 0.06}] [expr {$x + $ring_width}] [expr {$top - 0.06}]
+    }
+    rect metal1 [expr {$strap_left - 0.03}] $bottom [expr {$strap_right + 0.03}] $top
 }
 
 # Label the ports
-set gap_middle [expr {$row_gap / 2}]
+set gap_middle [expr {$row_gap / 2.0}]
 set gap_bottom [expr {$gap_middle - $pad_half_height}]
 set gap_top [expr {$gap_middle + $pad_half_height}]
-port_label A [expr {$x1 - $strip_outer}] $gap_bottom [expr {$x1 - $strip_inner}] $gap_top
-port_label B [expr {$x1 + $strip_inner}] $gap_bottom [expr {$x1 + $strip_outer}] $gap_top
-port_label CTL [expr {$x2 - $pad_half_width}] $gap_bottom [expr {$x2 + $pad_half_width}] $gap_top
-port_label VDD $bar_left [expr {$invp_channel - 40}] $bar_right [expr {$invp_channel + 40}]
-port_label VSS $bar_left [expr {$invn_channel - 40}] $bar_right [expr {$invn_channel + 40}]
+port_label A metal1 [expr {$x1 - $strip_outer}] $gap_bottom [expr {$x1 - $strip_inner}] $gap_top
+port_label B metal1 [expr {$x1 + $strip_inner}] $gap_bottom [expr {$x1 + $strip_outer}] $gap_top
+port_label CTL metal1 [expr {$x2 - $pad_half_width}] $gap_bottom [expr {$x2 + $pad_half_width}] $gap_top
+port_label VDD metal1 $bar_left [expr {$inverter_p_channel - 0.2}] $bar_right [expr {$inverter_p_channel + 0.2}]
+port_label VSS metal1 $bar_left [expr {$inverter_n_channel - 0.2}] $bar_right [expr {$inverter_n_channel + 0.2}]
 
-# Check the full rules
-select top cell
-set bounds [select bbox]
-box values {*}$bounds
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "drc errors: $errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-puts "size: [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] x [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}] um"
-
-# Write the cell with its generated devices
-gds write seccds_tg
-puts "wrote seccds_tg.gds"
-quit -noprompt
+finish seccds_tg
