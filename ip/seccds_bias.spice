@@ -22,13 +22,24 @@ xn2_6 gate_p gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16
 xn2_7 gate_p gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2_8 gate_p gate_n source_r VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* degeneration resistor, five segments
-* About 280 kohm in total, which sets 0.25 uA a branch at tt, 37 C.
-xr1 source_r r12 VSS sky130_fd_pr__res_high_po_0p69 l=120
-xr2 r12 r23 VSS sky130_fd_pr__res_high_po_0p69 l=120
-xr3 r23 r34 VSS sky130_fd_pr__res_high_po_0p69 l=120
-xr4 r34 r45 VSS sky130_fd_pr__res_high_po_0p69 l=120
-xr5 r45 VSS VSS sky130_fd_pr__res_high_po_0p69 l=120
+* degeneration resistor, fifteen segments
+* About 300 kohm in total, which sets 0.25 uA a branch at tt, 37 C. The 600 um is folded
+* into 40 um segments beside the nfet array, whose 15 contacts add 4 kohm over 5 segments.
+xr1 source_r r1 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr8 r7 r8 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr9 r8 r9 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr10 r9 r10 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr11 r10 r11 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr12 r11 r12 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr13 r12 r13 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr14 r13 r14 VSS sky130_fd_pr__res_high_po_0p69 l=40
+xr15 r14 VSS VSS sky130_fd_pr__res_high_po_0p69 l=40
 
 * pfet mirror, core pair
 * w=2 l=4 units give about 150 mV of overdrive for matching and leave headroom at ss, 0 C

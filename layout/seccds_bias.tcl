@@ -20,107 +20,40 @@ set inv_p_w 0.84
 set inv_l 0.15
 set down_w 0.42
 set down_l 0.5
-set res_l 120
+set res_l 40
+set res_segments 15
 
 # Resistor segment pitch of the 0p69 generator (w plus 0.48 um of space)
 set res_pitch 1.17
 
 # floorplan in um
-set res_x 5.0
-set res_y 64.0
-set core_x0 14.0
+set core_x0 29.0
 set core_y0 7.0
 set core_pitch_x [expr {$core_l + 4.0}]
 set core_pitch_y [expr {$core_w + 5.0}]
-set mirror_x0 14.0
-set cap_x 49.2
+set mirror_x0 29.0
+set cap_x 64.2
 set cap_top 17.5
-set source_trunk_x 11.0
-set gate_n_trunk_x 27.5
-set gate_p_trunk_x 29.0
-set iota_drop_x 66.0
-set ibuf_drop_x 67.0
+set source_trunk_x 26.0
+set gate_n_trunk_x 42.5
+set gate_p_trunk_x 44.0
+set iota_drop_x 81.0
+set ibuf_drop_x 82.0
 set track_pitch 0.6
-
-# Convert um to 5 nm units
-proc units {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-# Paint one rectangle given in um
-proc rect {layer x0 y0 x1 y1} {
-    box values [units [expr {min($x0, $x1)}]] [units [expr {min($y0, $y1)}]] \
-        [units [expr {max($x0, $x1)}]] [units [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# Paint horizontal and vertical wires
-proc hwire {layer y x0 x1 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Paint a square pad
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Paint vias with their metal pads, the cut last so that it keeps its type
-proc via1 {x y} {
-    pad metal1 $x $y 0.16
-    pad metal2 $x $y 0.16
-    pad via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.19
-    pad metal3 $x $y 0.19
-    pad via2 $x $y 0.14
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.2
-    pad metal4 $x $y 0.2
-    pad via3 $x $y 0.16
-}
 
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
 }
 
-# Label a net on metal, and make it a port
-proc net_label {name layer x y} {
-    box values [units $x] [units $y] [units $x] [units $y]
-    label $name c $layer
-}
-
-proc port_label {name layer x y} {
-    net_label $name $layer $x $y
-    port make
-}
-
-# Place a generated device centred on x y (um) and keep its geometry.
-# The ring centre line lies 0.265 um inside the well or substrate box.
-proc place {name type x y args} {
+# Place a kit device centred on x y (um) and keep its geometry
+proc place_device {name type x y args} {
     global device
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    set bounds [select bbox]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [expr {[units $x] - $width / 2}] [expr {[units $y] - $height / 2}]
-    select clear
+    lassign [place $type $name $x $y N {*}$args] x1 y1 x2 y2
     set device($name,x) $x
     set device($name,y) $y
-    set device($name,ring_x) [expr {$width * 0.005 / 2 - 0.265}]
-    set device($name,ring_y) [expr {$height * 0.005 / 2 - 0.265}]
+    set device($name,ring_x) [expr {($x2 - $x1) / 2.0}]
+    set device($name,ring_y) [expr {($y2 - $y1) / 2.0}]
     array set parameters $args
     if {[info exists parameters(l)]} {
         set device($name,l) $parameters(l)
@@ -237,62 +170,89 @@ proc drain_drop {name net {jog 0.8}} {
     track_via $net [expr {$x + $jog}]
 }
 
-# Place a device with its well or substrate box abutting the right side of another's
+# Place a device with its well or substrate box abutting the right side of
+# another's. The box reaches 0.265 um beyond the ring's centre line.
 proc place_abutting {previous name type y args} {
     global device
     set edge [expr {$device($previous,x) + $device($previous,ring_x) + 0.265}]
-    place $name $type 0 $y {*}$args
-    select cell $name
-    set bounds [select bbox]
-    move to [units $edge] [lindex $bounds 1]
-    select clear
-    set device($name,x) [expr {[units $edge] * 0.005 + $device($name,ring_x) + 0.265}]
+    place_device $name $type 0 $y {*}$args
+    set x [expr {$edge + 0.265 + $device($name,ring_x)}]
+    shift $name $x 0
+    set device($name,x) $x
 }
 
 load seccds_bias -silent
-snap internal
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# Place the resistor, five segments with a dummy at each side
-place xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y l $res_l nx 7 guard 1 \
+# Place the resistor beside the array, its segments folded between a dummy at
+# each side, and its ring's bottom level with the array's dummy row. The
+# resistor's ring reaches 0.325 um beyond its outer columns and 2.645 um beyond
+# a segment's ends, and an nfet's 0.785 um beyond its channel.
+set res_columns [expr {$res_segments + 2}]
+set res_x [expr {($res_columns * $res_pitch + 0.65) / 2.0 + 0.265}]
+set res_y [expr {$core_y0 - $core_pitch_y - ($core_w / 2.0 + 0.785) + ($res_l / 2.0 + 2.645)}]
+place_device xr sky130_fd_pr__res_high_po_0p69 $res_x $res_y l $res_l nx $res_columns guard 1 \
     viagl 100 viagr 100
 set res_left [ring_left_x xr]
 set res_right [ring_right_x xr]
 set res_bottom [expr {[ring_bottom_y xr] + 1.65}]
 set res_top [expr {[ring_top_y xr] - 1.65}]
-for {set k 0} {$k < 7} {incr k} {
-    set segment_x($k) [expr {$res_x + ($k - 3) * $res_pitch}]
+set last [expr {$res_columns - 1}]
+for {set k 0} {$k < $res_columns} {incr k} {
+    set segment_x($k) [expr {$res_x + ($k - $last / 2.0) * $res_pitch}]
 }
 
-# Join the segments in series, source_r at the bottom of segment 1
+# Join the segments in series, source_r at the bottom of segment 1 and VSS
+# through the right dummy
 proc res_bridge {from to y} {
     global segment_x
     rect metal1 $segment_x($from) [expr {$y - 0.5}] $segment_x($to) [expr {$y + 0.5}]
 }
-res_bridge 1 2 $res_top
-res_bridge 2 3 $res_bottom
-res_bridge 3 4 $res_top
-res_bridge 4 5 $res_bottom
-res_bridge 5 6 $res_top
+for {set k 1} {$k < $last} {incr k} {
+    res_bridge $k [expr {$k + 1}] [expr {$k % 2 ? $res_top : $res_bottom}]
+}
 
 # Short the dummy segments to the ring
 foreach y [list $res_bottom $res_top] {
     rect metal1 $res_left [expr {$y - 0.5}] $segment_x(0) [expr {$y + 0.5}]
-    rect metal1 $segment_x(6) [expr {$y - 0.5}] $res_right [expr {$y + 0.5}]
+    rect metal1 $segment_x($last) [expr {$y - 0.5}] $res_right [expr {$y + 0.5}]
 }
 
-# Place the 1:8 array, the reference unit at its centre
+# Place the 1:8 array, the reference unit at its centre, inside a ring of dummies
 set core_names {
     xn2_1 xn2_2 xn2_3
     xn2_4 xn1 xn2_5
     xn2_6 xn2_7 xn2_8
 }
-for {set row 0} {$row < 3} {incr row} {
-    for {set column 0} {$column < 3} {incr column} {
-        set name [lindex $core_names [expr {$row * 3 + $column}]]
+set array_dummies {}
+for {set row -1} {$row < 4} {incr row} {
+    for {set column -1} {$column < 4} {incr column} {
         set x [expr {$core_x0 + $column * $core_pitch_x}]
         set y [expr {$core_y0 + $row * $core_pitch_y}]
-        place $name sky130_fd_pr__nfet_01v8 $x $y w $core_w l $core_l nf 1 guard 1 viagl 100
+        if {$row < 0 || $row > 2 || $column < 0 || $column > 2} {
+            set name array_dummy_[expr {$row + 1}]_[expr {$column + 1}]
+            lappend array_dummies $name
+            place_device $name sky130_fd_pr__nfet_01v8 $x $y w $core_w l $core_l nf 1 guard 1 \
+                viagl 100 viagr 100
+        } else {
+            set name [lindex $core_names [expr {$row * 3 + $column}]]
+            place_device $name sky130_fd_pr__nfet_01v8 $x $y w $core_w l $core_l nf 1 guard 1 viagl 100
+        }
     }
+}
+set array_left array_dummy_0_0
+set array_right array_dummy_0_4
+set array_top array_dummy_4_0
+
+# Tie every dummy's source, drain and gate to its ring, and the rings of the
+# dummy rows to VSS bars that end on the resistor ring
+foreach name $array_dummies {
+    source_to_ring $name
+    drain_to_ring $name
+    gate_to_ring_bottom $name
+}
+foreach name [list $array_left $array_top] {
+    hwire metal1 [ring_bottom_y $name] $res_right [ring_right_x $array_right]
 }
 
 # Wire each row of the array
@@ -306,7 +266,7 @@ for {set row 0} {$row < 3} {incr row} {
 
     # Tie the ring sides to a VSS bar, which ends on the resistor ring
     set bar_y [ring_bottom_y $left]
-    set bar_end [ring_right_x $right]
+    set bar_end [ring_right_x $array_right]
     set bar($row) $bar_y
     hwire metal1 $bar_y $res_right $bar_end
 
@@ -354,6 +314,9 @@ set small_y [expr {$bar(2) + $down_w / 2.0 + 0.785}]
 set track_y0 [expr {$small_y + $inv_p_w / 2.0 + 0.97}]
 set mirror_y [expr {$track_y0 + 7 * $track_pitch + $mirror_w / 2.0 + 4.7}]
 
+# Lift the mirror row's well clear of the array's top dummy row
+set mirror_y [expr {max($mirror_y, [ring_top_y $array_top] + 3.0)}]
+
 # Place the mirror row, dummies at the ends and the sense unit in the middle.
 # The wells abut, so that the row shares one well.
 set mirror_names {dummy_left xpota_1 xpbuf_1 xp1 xpsense xp2 xpbuf_2 xpota_2 dummy_right}
@@ -370,7 +333,7 @@ foreach name $mirror_names {
         set sides {viagl 100}
     }
     if {$previous eq ""} {
-        place $name sky130_fd_pr__pfet_01v8 $mirror_x0 $mirror_y {*}$size nf 1 guard 1 {*}$sides
+        place_device $name sky130_fd_pr__pfet_01v8 $mirror_x0 $mirror_y {*}$size nf 1 guard 1 {*}$sides
     } else {
         place_abutting $previous $name sky130_fd_pr__pfet_01v8 $mirror_y {*}$size nf 1 guard 1 {*}$sides
     }
@@ -432,7 +395,7 @@ foreach net {gate_n gate_p EN enb sense IOTA IBUF} {
 }
 
 # Place the small n devices in one row, each with room for its drops
-set small_n_x {xinvn 31.5 xpdown_n 34.3 xpdown_sense 37.1 xpdown_ota 41.3 xpdown_buf 44.1 xnleak 47.3}
+set small_n_x {xinvn 46.5 xpdown_n 49.3 xpdown_sense 52.1 xpdown_ota 56.3 xpdown_buf 59.1 xnleak 62.3}
 foreach {name x} $small_n_x {
     switch $name {
         xinvn {set size [list w $inv_n_w l $inv_l]}
@@ -443,11 +406,11 @@ foreach {name x} $small_n_x {
     if {$name eq "xnleak"} {
         set type sky130_fd_pr__nfet_01v8_lvt
     }
-    place $name $type $x $small_y {*}$size nf 1 guard 1 viagl 100
+    place_device $name $type $x $small_y {*}$size nf 1 guard 1 viagl 100
 }
 
 # Place the small p devices at the row's end, their wells abutting
-place xinvp sky130_fd_pr__pfet_01v8 52.0 $small_y w $inv_p_w l $inv_l nf 1 guard 1 viagl 100
+place_device xinvp sky130_fd_pr__pfet_01v8 67.0 $small_y w $inv_p_w l $inv_l nf 1 guard 1 viagl 100
 place_abutting xinvp xpdown_p sky130_fd_pr__pfet_01v8 $small_y w $down_w l $down_l \
     nf 1 guard 1 viagl 100
 place_abutting xpdown_p xpkick_en sky130_fd_pr__pfet_01v8 $small_y w $kick_en_w l $kick_en_l \
@@ -520,11 +483,9 @@ track_via IBUF $ibuf_drop_x
 track_via gate_n $gate_n_trunk_x
 track_via gate_p $gate_p_trunk_x
 
-# Place the sense capacitor under the small row. The generator puts the plate 0.73 um left of the cell's centre, beside the
-# bottom plate's via column.
-set cap_origin_x [expr {$cap_x + 0.73}]
-set cap_origin_y [expr {$cap_top - $sense_cap_l / 2.0}]
-place xcsense sky130_fd_pr__cap_mim_m3_1 $cap_origin_x $cap_origin_y w $sense_cap_w l $sense_cap_l
+# Place the sense capacitor under the small row
+place sky130_fd_pr__cap_mim_m3_1 xcsense $cap_x [expr {$cap_top - $sense_cap_l / 2.0}] N \
+    w $sense_cap_w l $sense_cap_l
 
 # Take the top plate up to the sense track, clear of the plate by 2 um
 set cap_via_y [expr {$cap_top + 2.3}]
@@ -554,18 +515,4 @@ port_label IBUF metal2 [expr {$ibuf_drop_x - 0.5}] $track(IBUF)
 # Name the start-up sense net, which the start-up bench probes
 net_label sense metal2 [expr {$cap_x - 0.5}] $track(sense)
 
-# Write the GDS before the DRC check, which leaves the resistor's RPM layer out
-# of any later write
-select top cell
-gds write seccds_bias
-
-# Check DRC
-drc style drc(full)
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC errors: $errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-quit -noprompt
+finish seccds_bias
