@@ -41,72 +41,8 @@ set channel_b {out1 mirror OUT}
 
 puts "seccds_ota: building"
 drc off
-load seccds_ota
-box values 0 0 0 0
-
-# geometry helpers
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.32
-    square metal2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.38
-    square metal3 $x $y 0.38
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square metal3 $x $y 0.4
-    square metal4 $x $y 0.4
-    square via3 $x $y 0.32
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# Place a kit device with its origin at (x, y) and return its fixed box in um.
-# The generator puts the fixed box's lower left at the cursor box, flips keep
-# the centre, and a quarter turn keeps the lower left. Each device is made well
-# below the layout, because Magic drops a copy that lands on an identical one.
-proc place {device name x y orient args} {
-    set spare -1000.0
-    box values 0um [um $spare] 0um [um $spare]
-    magic::gencell sky130::$device $name {*}$args
-    select clear
-    select cell $name
-    set fixed [cellname property [instance list celldef $name] FIXED_BBOX]
-    lassign [lmap value $fixed {expr {$value / 200.0}}] x1 y1 x2 y2
-    switch $orient {
-        N   {set cx [expr {-$x1}]; set cy [expr {$spare - $y1}]}
-        FN  {sideways; set cx [expr {-$x1}]; set cy [expr {$spare - $y1}]}
-        R90 {rotate 90; set cx [expr {-$y1}]; set cy [expr {$spare + $x2}]}
-    }
-    set dx [expr {$x - $cx}]
-    set dy [expr {$y - $cy}]
-    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
-    if {$dy >= 0} {move n [um $dy]} else {move s [um [expr {-$dy}]]}
-    select clear
-    return [list $x1 $y1 $x2 $y2]
-}
+load seccds_ota -silent
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Run a metal2 stub from a via1 at (x, y) to its track, where a via2 lands.
 proc stub {channel net x y} {
@@ -170,29 +106,27 @@ puts "seccds_ota: resistor array"
 set array_x 0.0
 set array_y 0.0
 set segment 0
-set shift 0.0
+set zero_offset 0.0
 foreach name $resistors {
     set length [expr {$name eq "xzero" ? $zero_l : $filter_l}]
     set extra [expr {$segment == [llength $resistors] - 1 ? {viagl 100} : {}}]
     set instance [expr {$name eq "dummy" ? "rdummy_$segment" : $name}]
-    set fixed [place sky130_fd_pr__res_high_po_0p35 $instance 0 0 R90 l $length guard 1 {*}$extra]
-    lassign $fixed rx1 ry1 rx2 ry2
-    set pitch [expr {$rx2 - $rx1}]
+    lassign [place sky130_fd_pr__res_high_po_0p35 $instance 0 0 R90 l $length guard 1 {*}$extra] \
+        x1 y1 x2 y2
+    set pitch [expr {$y2 - $y1}]
+    set half_length $x2
 
     # Give the shorter zero segment rings of its own, because contacts of
     # different lengths may not overlap between subcells.
-    if {$name eq "xzero"} {set shift [expr {$shift + $zero_gap}]}
-    set cy [expr {$array_y + $pitch / 2.0 + $segment * $pitch + $shift}]
-    if {$name eq "xzero"} {set shift [expr {$shift + $zero_gap}]}
+    if {$name eq "xzero"} {set zero_offset [expr {$zero_offset + $zero_gap}]}
+    set cy [expr {$array_y + $pitch / 2.0 + $segment * $pitch + $zero_offset}]
+    if {$name eq "xzero"} {set zero_offset [expr {$zero_offset + $zero_gap}]}
 
     # Move the segment from the origin to the array's left edge.
-    select cell $instance
-    move e [um [expr {$array_x + $ry2}]]
-    move n [um $cy]
-    select clear
+    shift $instance [expr {$array_x + $half_length}] $cy
 
     # terminal metal spans 0.595 to 2.7 um inside the ring at each end
-    set right_end [expr {$array_x + 2.0 * $ry2}]
+    set right_end [expr {$array_x + 2.0 * $half_length}]
     set segment_y($segment) $cy
     set segment_name($segment) $name
     set left_term($segment) [list [expr {$array_x + 0.595}] [expr {$array_x + 2.7}]]
@@ -200,7 +134,7 @@ foreach name $resistors {
     set ring_right($segment) $right_end
     incr segment
 }
-set array_top [expr {$array_y + $segment * $pitch + $shift}]
+set array_top [expr {$array_y + $segment * $pitch + $zero_offset}]
 
 proc segment_index {name} {
     global segment_name
@@ -345,35 +279,24 @@ set p_left [unit_x $stack_x $p_pitch 0]
 set p_right [unit_x $stack_x $p_pitch [expr {[llength $prow] - 1}]]
 set p_top [expr {$p_y + $py2}]
 
-# capacitors above the rows, bottom plates on metal3
+# capacitors, bottom plates on metal3
 puts "seccds_ota: capacitors"
 set cap_y [expr {$p_top + $cap_gap}]
 
-# Place a capacitor with its fixed box's left edge at x on the capacitor line.
+# Place a capacitor with its fixed box's lower left corner at left bottom.
 # Return the box's right and top edges, and the right edge of its metal3 plate,
-# which reaches as far right of the origin as the box reaches left.
-proc place_capacitor {name side left} {
-    lassign [place sky130_fd_pr__cap_mim_m3_1 $name 0 0 N w $side l $side \
-        wmax $side lmax $side] x1 y1 x2 y2
-    select cell $name
-    move e [um [expr {$left - $x1}]]
-    move n [um [expr {$::cap_y - $y1}]]
-    select clear
-    return [list [expr {$left + $x2 - $x1}] [expr {$::cap_y + $y2 - $y1}] [expr {$left - 2.0 * $x1}]]
+# which is the right edge of the cell.
+proc place_capacitor {name side left bottom} {
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $name 0 0 N w $side l $side wmax $side lmax $side] \
+        x1 y1 x2 y2
+    shift $name [expr {$left - $x1}] [expr {$bottom - $y1}]
+    set metal3_right [lindex [cell_box $name] 2]
+    return [list [expr {$left + $x2 - $x1}] [expr {$bottom + $y2 - $y1}] $metal3_right]
 }
 
-# Place the Miller capacitor over the left of the rows.
+# Place the Miller capacitor over the rows.
 set miller_left $stack_x
-lassign [place_capacitor xmiller $miller_side $miller_left] miller_box_right miller_top miller_right
-
-# Place the filter and band-limiting capacitors beside it; each top plate ends
-# 0.4 um inside its fixed box.
-set cfilter_left [expr {$miller_right + $cap_gap}]
-lassign [place_capacitor xcfilter $cfilter_side $cfilter_left] cfilter_box_right cfilter_top cfilter_metal3_right
-set cfilter_plate_right [expr {$cfilter_box_right - 0.4}]
-set band_left [expr {$cfilter_metal3_right + $cap_gap}]
-lassign [place_capacitor xband $band_side $band_left] band_box_right
-set band_plate_right [expr {$band_box_right - 0.4}]
+lassign [place_capacitor xmiller $miller_side $miller_left $cap_y] miller_box_right miller_top miller_right
 
 # supply lines
 puts "seccds_ota: supplies"
@@ -396,11 +319,23 @@ puts "seccds_ota: trunks"
 set n_end [expr {$n_right + $n_pitch / 2.0}]
 set out_x [expr {$n_end + 3.0}]
 set out1_x [expr {$out_x + 4.0}]
-set vss_x [expr {$out1_x + 8.0}]
+set nbias_riser_x [expr {$out1_x + 2.0}]
 set nbias_x [expr {[lindex $right_term(0) 0] + 1.3}]
 set ib_x [expr {$array_x + 1.0}]
 set zero_x [expr {$array_x + 2.3}]
 set half [expr {$stub_width / 2.0}]
+
+# Stack the filter and band-limiting capacitors right of the trunks, from just
+# above the resistor array, so that the block ends near the Miller capacitor's
+# top. The filter capacitor's box clears the NBIAS climb by 2.8 um, because its
+# MIM layer must clear unrelated metal3 by 1.34 um.
+set cfilter_left [expr {$nbias_riser_x + 3.0}]
+set cfilter_y [expr {$array_top + 0.5}]
+lassign [place_capacitor xcfilter $cfilter_side $cfilter_left $cfilter_y] \
+    cfilter_box_right cfilter_top cfilter_metal3_right
+set band_left $cfilter_left
+set band_y [expr {$cfilter_top + $cap_gap}]
+lassign [place_capacitor xband $band_side $band_left $band_y] band_box_right band_top band_metal3_right
 
 # Join OUT between the channels, and strap it up over the load row to the Miller bottom plate.
 rect metal2 [expr {$out_x - $half}] $track_y(a,OUT) [expr {$out_x + $half}] $track_y(b,OUT)
@@ -435,48 +370,45 @@ via1 $ib_x $y
 rect metal2 [expr {$ib_x - $half}] $y [expr {$ib_x + $half}] $track_y(a,IB)
 trunk_landing a IB $ib_x
 
-# Run NBIAS from the last filter segment's right end past the rows, then on
-# metal4 into the filter capacitor's top plate from below. The climb stays
-# 2.5 um under the capacitors, because it lies below the filter capacitor,
-# whose MIM layer must clear unrelated metal3 by 1.34 um.
+# Run NBIAS from the last filter segment's right end, back along the gap over
+# the resistor array to its riser, and up to channel a. Climb there to metal4
+# and run into the filter capacitor's top plate from the left.
 set y $segment_y([segment_index xfilter_5])
-set nbias_top [expr {$cap_y - 2.5}]
+set nbias_gap_y [expr {$array_top + 1.0}]
 via1 $nbias_x $y
-rect metal2 [expr {$nbias_x - $half}] $y [expr {$nbias_x + $half}] $nbias_top
-trunk_landing a NBIAS $nbias_x
-via2 $nbias_x $nbias_top
-rect metal3 [expr {$nbias_x - 0.2}] $nbias_top [expr {$nbias_x + 0.2}] [expr {$nbias_top + 0.7}]
-via3 $nbias_x [expr {$nbias_top + 0.7}]
-set entry_x [expr {$cfilter_plate_right - 2.0}]
-rect metal4 [expr {$entry_x - 0.25}] [expr {$nbias_top + 0.45}] [expr {$nbias_x + 0.2}] [expr {$nbias_top + 0.95}]
-rect metal4 [expr {$entry_x - 0.25}] [expr {$nbias_top + 0.45}] [expr {$entry_x + 0.25}] [expr {$cap_y + 2.0}]
+rect metal2 [expr {$nbias_x - $half}] $y [expr {$nbias_x + $half}] [expr {$nbias_gap_y + $half}]
+rect metal2 [expr {$nbias_riser_x - $half}] [expr {$nbias_gap_y - $half}] \
+    [expr {$nbias_x + $half}] [expr {$nbias_gap_y + $half}]
+set nbias_top [expr {[lindex [lsort -real [lmap net $channel_a {set track_y(a,$net)}]] end] + 1.0}]
+rect metal2 [expr {$nbias_riser_x - $half}] [expr {$nbias_gap_y - $half}] \
+    [expr {$nbias_riser_x + $half}] $nbias_top
+trunk_landing a NBIAS $nbias_riser_x
+via2 $nbias_riser_x $nbias_top
+rect metal3 [expr {$nbias_riser_x - 0.2}] $nbias_top [expr {$nbias_riser_x + 0.2}] [expr {$nbias_top + 0.7}]
+via3 $nbias_riser_x [expr {$nbias_top + 0.7}]
+rect metal4 [expr {$nbias_riser_x - 0.2}] [expr {$nbias_top + 0.45}] \
+    [expr {$cfilter_left + 3.0}] [expr {$nbias_top + 0.95}]
 
-# Tie the filter capacitor's bottom plate to the current-source row's VSS line.
+# Tie both bottom plates to the current-source row's VSS line through a riser
+# right of the capacitors, which enters each plate at its right edge.
+set vss_x [expr {$cfilter_metal3_right + 1.0}]
 rect metal1 [expr {$n_right + $n_ring - 0.1}] [expr {$vss_y - 0.15}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.15}]
-proc vss_plate_tie {x} {
-    global vss_y cap_y half
-    via1 $x $vss_y
-    rect metal2 [expr {$x - $half}] $vss_y [expr {$x + $half}] [expr {$cap_y - 1.0}]
-    via2 $x [expr {$cap_y - 1.0}]
-    rect metal3 [expr {$x - 0.5}] [expr {$cap_y - 1.0}] [expr {$x + 0.5}] [expr {$cap_y + 1.0}]
+via1 $vss_x $vss_y
+set band_vss_y [expr {$band_y + 3.0}]
+rect metal2 [expr {$vss_x - $half}] $vss_y [expr {$vss_x + $half}] $band_vss_y
+foreach {plate_right y} [list $cfilter_metal3_right [expr {$cfilter_y + 3.0}] $band_metal3_right $band_vss_y] {
+    via2 $vss_x $y
+    rect metal3 [expr {$plate_right - 0.5}] [expr {$y - 0.5}] [expr {$vss_x + 0.19}] [expr {$y + 0.5}]
 }
-vss_plate_tie $vss_x
-
-# Carry the same VSS line on to the band-limiting capacitor's bottom plate.
-set band_vss_x [expr {$band_left + 3.0}]
-rect metal1 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.15}] [expr {$band_vss_x + 0.2}] [expr {$vss_y + 0.15}]
-vss_plate_tie $band_vss_x
 
 # Climb from the OUT trunk to metal4 and run into the band-limiting capacitor's
-# top plate from below, under the NBIAS run.
-set out_top [expr {$cap_y - 4.0}]
+# top plate from the left.
+set out_top [expr {$band_y + 3.0}]
 rect metal2 [expr {$out_x - $half}] $track_y(b,OUT) [expr {$out_x + $half}] $out_top
 via2 $out_x $out_top
 rect metal3 [expr {$out_x - 0.2}] $out_top [expr {$out_x + 0.2}] [expr {$out_top + 0.7}]
 via3 $out_x [expr {$out_top + 0.7}]
-set band_entry_x [expr {$band_plate_right - 2.0}]
-rect metal4 [expr {$out_x - 0.2}] [expr {$out_top + 0.45}] [expr {$band_entry_x + 0.25}] [expr {$out_top + 0.95}]
-rect metal4 [expr {$band_entry_x - 0.25}] [expr {$out_top + 0.45}] [expr {$band_entry_x + 0.25}] [expr {$cap_y + 2.0}]
+rect metal4 [expr {$out_x - 0.2}] [expr {$out_top + 0.45}] [expr {$band_left + 3.0}] [expr {$out_top + 0.95}]
 
 # channel tracks, each from its first to its last landing
 puts "seccds_ota: tracks"
@@ -499,25 +431,4 @@ foreach net {INP INN} {
 port_label OUT metal3 [expr {$strap_x - 0.5}] [expr {$cap_y - 1.0}] [expr {$strap_x + 0.5}] $cap_y
 port_label IB metal3 $ib_x [expr {$track_y(a,IB) - $half_track}] [expr {$ib_x + 0.5}] [expr {$track_y(a,IB) + $half_track}]
 
-# Write the GDS before the DRC check, which leaves Magic in its DRC output style.
-gds write seccds_ota
-puts "seccds_ota: wrote seccds_ota.gds"
-
-# Check the full rule deck and report the size.
-puts "seccds_ota: checking DRC"
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-if {$errors eq {}} {set errors 0}
-puts "seccds_ota: $errors DRC errors"
-if {$errors > 0} {
-    foreach {rule boxes} [drc listall why] {
-        puts "  $rule ([llength $boxes])"
-    }
-}
-set bbox [lmap value [box values] {expr {$value / 200.0}}]
-puts [format "seccds_ota: size %.2f x %.2f um" [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
-quit -noprompt
+finish seccds_ota
