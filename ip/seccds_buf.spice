@@ -32,15 +32,19 @@ xmn_tail_2 tail_n IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 xmp_tail_1 tail_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_tail_2 tail_p pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nfet input pair
-* lvt 5/1 runs in weak inversion for gm and conducts from about 0.55 V up at ss and 0 C
-xmn_inp_1 fold_p2 INP tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn_inn_1 fold_p1 INN tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* nfet input pair, two units a side for the common centroid
+* lvt 5/1 a side runs in weak inversion for gm and conducts from about 0.55 V up at ss and 0 C
+xmn_inp_1 fold_p2 INP tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn_inp_2 fold_p2 INP tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn_inn_1 fold_p1 INN tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn_inn_2 fold_p1 INN tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* pfet input pair
-* lvt 5/1 with its well on the tail avoids body effect and keeps the pair on up to about 1.0 V at ss and 0 C
-xmp_inp_1 fold_n2 INP tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp_inn_1 fold_n1 INN tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pfet input pair, two units a side for the common centroid
+* lvt 5/1 a side with its well on the tail avoids body effect and keeps the pair on up to about 1.0 V at ss and 0 C
+xmp_inp_1 fold_n2 INP tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmp_inp_2 fold_n2 INP tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmp_inn_1 fold_n1 INN tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmp_inn_2 fold_n1 INN tail_p tail_p sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * folding current sources
 * three units each (1.5 uA), so the nfet pair can never starve its cascode
@@ -85,21 +89,6 @@ xmp_load_9 OUT pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 * The metal3 plate (c1) goes on OUT, where its substrate capacitance is harmless.
 xcc comp OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 40 um of 0.35 um high-poly (about 40 kohm) is well above 1/gm of the driver, so the zero is in the left half-plane near the output pole
-xrz first comp VSS sky130_fd_pr__res_high_po w=0.35 l=40
-
-* estimated wire loads
-cwire_ib IB VSS 2f
-cwire_pbias pbias VSS 4f
-cwire_vbpc vbpc VSS 2f
-cwire_vbnc vbnc VSS 2f
-cwire_tail_n tail_n VSS 2f
-cwire_tail_p tail_p VSS 2f
-cwire_fold_p1 fold_p1 VSS 2f
-cwire_fold_p2 fold_p2 VSS 2f
-cwire_fold_n1 fold_n1 VSS 2f
-cwire_fold_n2 fold_n2 VSS 2f
-cwire_mirror mirror VSS 2f
-cwire_first first VSS 3f
-cwire_comp comp VSS 2f
+xrz first comp VSS sky130_fd_pr__res_high_po_0p35 l=40
 
 .ends seccds_buf
