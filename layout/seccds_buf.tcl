@@ -7,13 +7,13 @@ box values 0 0 0 0
 puts "seccds_buf: building"
 
 # routing pitches and gaps (um)
-set track_pitch 0.8
-set track_width 0.4
+set track_pitch 0.7
+set track_width 0.38
 set stub_width 0.32
-set trunk_pitch 0.8
+set trunk_pitch 0.6
 set group_gap 0.6
 set pair_gap 2.0
-set column_gap 2.0
+set column_gap 1.5
 set guard_width 0.6
 
 # kit devices by kind
@@ -74,6 +74,8 @@ set row_fold {
     {xmp_fold1_3 p 4 2 fold_p1 pbias ring right down up -}
     {xmp_fold2_3 p 4 2 fold_p2 pbias ring right down up -}
     {dummy p 4 2}
+    {column}
+    {dummy p 4 1}
     {xmp_casc1 p 4 1 mirror vbpc fold_p1 left down up down}
     {xmp_casc2 p 4 1 first vbpc fold_p2 right down up down}
     {dummy p 4 1}
@@ -92,14 +94,14 @@ set row_load {
     {xmp_load_8 p 4 2 OUT pbias ring left down down -}
     {xmp_load_9 p 4 2 OUT pbias ring left down down -}
     {dummy p 4 2}
-    {gap}
+    {column}
     {xmp_cpbias p 0.42 8 vbpc vbpc ring left down down -}
 }
 
 # channel tracks, bottom to top
 set channel_nets(1) {vbpc vbnc fold_n1 fold_n2 mirror IB}
-set channel_nets(2) {pbias vbnc first tail_n INP INN fold_n1 fold_n2}
-set channel_nets(3) {tail_p fold_p1 fold_p2 mirror first vbnc}
+set channel_nets(2) {vbnc pbias first tail_n INP INN fold_n1 fold_n2}
+set channel_nets(3) {tail_p fold_p1 fold_p2 first mirror vbnc}
 set channel_nets(4) {vbpc pbias OUT}
 
 # nets that join channels on the left, outermost last
@@ -118,13 +120,13 @@ proc gate_offset {kind w} {
     return [expr {[string match p* $kind] ? $w / 2.0 + 0.32 : $w / 2.0 + 0.275}]
 }
 
-# Record a metal2 shape for the spacing check at the end
+# Note a metal2 shape for the spacing check
 proc note_metal2 {net x1 y1 x2 y2} {
     lappend ::metal2_shapes [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-# Land a net on its track in a channel: via2 there, and note the landing
+# Land a net on its track in a channel and note the landing
 proc land {channel net x} {
     set y $::track_y($channel,$net)
     via2 $x $y
@@ -160,10 +162,14 @@ proc gate_via {cx y} {
 # Place a row of units from x0, aligned on its ring line (bottom or top edge at
 # edge_y), with stubs into the channels below and above. Return the row's right end.
 proc place_row {row units x0 edge_y align below above} {
-    global device_name row_ring
+    global device_name
     set x $x0
     set index 0
     foreach unit $units {
+        if {[lindex $unit 0] eq "column"} {
+            set x $::column_x
+            continue
+        }
         if {[lindex $unit 0] eq "gap"} {
             # Join the wells across the gap of a pfet row.
             set kind [lindex $units 0 1]
@@ -208,7 +214,6 @@ proc place_row {row units x0 edge_y align below above} {
                 stub [expr {$source_way eq "up" ? $above : $below}] $source $source_x $cy
             }
         }
-        lappend row_ring($row) $x [expr {$x + $width}]
         set x [expr {$x + $width}]
         incr index
     }
@@ -223,7 +228,7 @@ proc ring_line {x1 x2 y} {
 proc row_height {units} {
     set height 0
     foreach unit $units {
-        if {[lindex $unit 0] eq "gap"} continue
+        if {[lindex $unit 0] in {gap column}} continue
         lassign $unit name kind w l
         set height [expr {max($height, [unit_height $kind $w])}]
     }
@@ -262,17 +267,21 @@ set tail_right [place_row tail $row_tail 0.0 $tail_y bottom 1 2]
 set npair_right [place_row npair $row_npair 0.0 $pair_y bottom 2 3]
 set ppair_left [expr {$npair_right + $pair_gap}]
 set ppair_right [place_row ppair $row_ppair $ppair_left $pair_y bottom 2 3]
+
+# The zero resistor stands between the rows and the output column, and the pfet
+# rows go on past it, their wells clear of its ring.
+set res_x [expr {max($mirror_right, $tail_right, $ppair_right) + $column_gap}]
+set column_x [expr {$res_x + 1.9}]
 set fold_right [place_row fold $row_fold 0.0 $fold_y top 3 4]
 set load_right [place_row load $row_load 0.0 $load_y top 4 5]
 
-# The pfet pair's well and ring carry tail_p: take its ring line up to the tail_p track.
+# Take the pfet pair's ring, which carries its well on tail_p, up to the tail_p track.
 foreach x [list [expr {$ppair_left + [unit_width 1]}] [expr {$ppair_right - [unit_width 1]}]] {
     stub 3 tail_p $x $pair_y
 }
 
 # supply lines
 puts "seccds_buf: supplies"
-set main_right [expr {max($fold_right, $load_right)}]
 set trunk_left [expr {-1.0 - ([llength $trunk_nets] - 1) * $trunk_pitch}]
 set spine_x [expr {$trunk_left - 1.2}]
 set cell_left [expr {$spine_x - 0.25}]
@@ -286,24 +295,23 @@ ring_line $spine_x $load_right $load_y
 vwire metal1 $spine_x [expr {$mirror_y - 0.115}] [expr {$pair_y + 0.115}] 0.5
 vwire metal1 $spine_x [expr {$fold_y - 0.115}] [expr {$load_y + 0.115}] 0.5
 
-# output column: Miller capacitor beside the lower rows, driver above it, zero
-# resistor along the right edge
+# output column: zero resistor, Miller capacitor beside the lower rows, driver above it
 puts "seccds_buf: output stage"
-set lower_right [expr {max($mirror_right, $tail_right, $ppair_right)}]
-set guard_x [expr {$lower_right + $column_gap}]
-set cap_left [expr {$guard_x + $guard_width / 2.0 + $column_gap}]
-lassign [generate sky130_fd_pr__cap_mim_m3_1 xcc w 22 l 22] cx1 cy1 cx2 cy2
-select cell xcc
-sideways
-select clear
+set res_y [expr {$mirror_y + 22.645}]
+place sky130_fd_pr__res_high_po_0p35 xrz $res_x $res_y N l 40 guard 1 viagb 100 viagl 30
+set res_top_y [expr {$res_y + 21.5}]
+set res_bottom_y [expr {$res_y - 21.5}]
+set res_ring_x [expr {$res_x - 0.74}]
+
+set cap_left [expr {$res_x + 0.825 + 1.0}]
+generate sky130_fd_pr__cap_mim_m3_1 xcc w 22 l 22
 lassign [cell_box xcc] bx1 by1 bx2 by2
 shift xcc [expr {$cap_left - $bx1}] [expr {$mirror_y - $by1}]
 lassign [cell_box xcc] cap_x1 cap_y1 cap_x2 cap_y2
-puts [format "seccds_buf: capacitor at %.2f %.2f %.2f %.2f" $cap_x1 $cap_y1 $cap_x2 $cap_y2]
 
 set out_l 0.5
 set out_w 10
-set out_x [expr {$main_right + $column_gap + [unit_width $out_l] / 2.0}]
+set out_x [expr {$fold_right + $column_gap + [unit_width $out_l] / 2.0}]
 set out_y [expr {$cap_y2 + $column_gap + [unit_height n $out_w] / 2.0}]
 place sky130_fd_pr__nfet_01v8 xmn_out $out_x $out_y N w $out_w l $out_l nf 1 guard 1 viagb 90
 set out_sd [expr {$out_l / 2.0 + 0.145}]
@@ -311,14 +319,7 @@ set out_ring [expr {[unit_width $out_l] / 2.0}]
 set out_bottom [expr {$out_y - [unit_height n $out_w] / 2.0}]
 tie_li $out_x $out_y right $out_sd $out_ring $out_w
 
-set res_x [expr {max($cap_x2, $out_x + $out_ring) + $column_gap + 1.5}]
-set res_y [expr {$mirror_y + 22.645}]
-place sky130_fd_pr__res_high_po_0p35 xrz $res_x $res_y N l 40 guard 1 viagl 100
-set res_top_y [expr {$res_y + 21.0}]
-set res_bottom_y [expr {$res_y - 21.0}]
-set res_ring_x [expr {$res_x - 0.74}]
-
-# OUT: driver drain up to the load row's track, and down to the capacitor's metal3 plate
+# Take the driver's drain up to the OUT track and down into the capacitor's metal3 plate.
 set drain_x [expr {$out_x - $out_sd}]
 set strip_top [expr {$out_y + $out_w / 2.0 - 0.2}]
 set strip_bottom [expr {$out_y - $out_w / 2.0 + 0.2}]
@@ -330,40 +331,42 @@ via2 $drain_x $plate_y
 vwire metal3 $drain_x [expr {$cap_y2 - 1.0}] [expr {$plate_y + 0.19}] 0.6
 note_metal2 OUT [expr {$drain_x - 0.19}] [expr {$plate_y - 0.19}] [expr {$drain_x + 0.16}] [expr {$strip_bottom + 0.16}]
 
-# first: driver gate over to the right, down to its track and up to the resistor's top end
+# Take the driver's gate and the resistor's top end to the first track.
 set gate_y [expr {$out_y + [gate_offset n $out_w]}]
 set first_x [expr {$out_x + $out_ring + 0.7}]
 rect metal1 [expr {$out_x - 0.2}] [expr {$gate_y - 0.115}] [expr {$first_x + 0.16}] [expr {$gate_y + 0.115}]
 via1 $first_x $gate_y
 lappend track_span(3,first) $first_x
 via2 $first_x $track_y(3,first)
-vwire metal2 $first_x [expr {$track_y(3,first) - 0.19}] [expr {$res_top_y + 0.16}] $stub_width
-note_metal2 first [expr {$first_x - 0.19}] [expr {$track_y(3,first) - 0.19}] [expr {$first_x + 0.19}] [expr {$res_top_y + 0.16}]
-via1 $res_x $res_top_y
-hwire metal2 $res_top_y $first_x $res_x $stub_width
+vwire metal2 $first_x [expr {$track_y(3,first) - 0.19}] [expr {$gate_y + 0.16}] $stub_width
+note_metal2 first [expr {$first_x - 0.19}] [expr {$track_y(3,first) - 0.19}] [expr {$first_x + 0.19}] [expr {$gate_y + 0.16}]
+stub 3 first $res_x $res_top_y
 
-# comp: resistor's bottom end into the capacitor's top plate on metal4
-set comp_x [expr {$res_x - 0.74 - 1.0}]
+# Climb from the resistor's bottom end to metal4 and run into the capacitor's top plate.
+set comp_y [expr {$res_bottom_y - 0.8}]
 via1 $res_x $res_bottom_y
-hwire metal2 $res_bottom_y $comp_x $res_x $stub_width
-via2 $comp_x $res_bottom_y
-via3 $comp_x $res_bottom_y
-vwire metal3 $comp_x [expr {$res_bottom_y - 0.35}] [expr {$res_bottom_y + 0.35}] 0.4
-set plate_right [expr {$cap_x2 - 0.395}]
-hwire metal4 $res_bottom_y [expr {$plate_right - 2.0}] $comp_x 0.6
+vwire metal2 $res_x [expr {$comp_y - 0.19}] [expr {$res_bottom_y + 0.16}] $stub_width
+via2 $res_x $comp_y
+via3 $res_x $comp_y
+vwire metal3 $res_x [expr {$comp_y - 0.35}] [expr {$comp_y + 0.35}] 0.4
+hwire metal4 $comp_y $res_x [expr {$cap_x1 + 3.0}] 0.6
 
-# VSS to the output column: the mirror row's line on to the resistor's ring,
-# the driver's ring onto that ring, and a guard bar between the column and the pairs
-ring_line $mirror_right $res_ring_x $mirror_y
-vwire metal1 $res_ring_x $mirror_y [expr {$res_y + 22.0}] 0.3
-ring_line $out_x $res_ring_x $out_bottom
-set guard_bottom [expr {$mirror_y + 0.4}]
-set guard_top [expr {$pair_y + 4.0}]
+# Carry VSS from the mirror row to the resistor's ring, and from there under the
+# capacitor to the driver's ring.
+ring_line $mirror_right [expr {$out_x + 0.5}] $mirror_y
+vwire metal1 $out_x [expr {$mirror_y - 0.115}] [expr {$out_bottom + 0.115}] 0.6
+
+# guard bar between the pfet pair and the output column, on the resistor's ring
+set guard_x [expr {$ppair_right + 1.2}]
+set guard_bottom [expr {$pair_y - 0.3}]
+set guard_top [expr {$pair_y + [unit_height pl 2.5] + 0.3}]
+set guard_middle [expr {($guard_bottom + $guard_top) / 2.0}]
 rect psubdiff [expr {$guard_x - $guard_width / 2.0}] $guard_bottom [expr {$guard_x + $guard_width / 2.0}] $guard_top
 rect psc [expr {$guard_x - 0.085}] [expr {$guard_bottom + 0.2}] [expr {$guard_x + 0.085}] [expr {$guard_top - 0.2}]
 rect li [expr {$guard_x - 0.17}] [expr {$guard_bottom + 0.1}] [expr {$guard_x + 0.17}] [expr {$guard_top - 0.1}]
 rect viali [expr {$guard_x - 0.085}] [expr {$guard_bottom + 0.2}] [expr {$guard_x + 0.085}] [expr {$guard_top - 0.2}]
-vwire metal1 $guard_x [expr {$mirror_y - 0.115}] [expr {$guard_top - 0.1}] 0.3
+vwire metal1 $guard_x [expr {$guard_bottom + 0.1}] [expr {$guard_top - 0.1}] 0.3
+hwire metal1 $guard_middle $guard_x $res_ring_x 0.3
 
 # trunks on the left
 puts "seccds_buf: trunks"
@@ -383,7 +386,7 @@ foreach net $trunk_nets {
     incr index
 }
 
-# Take the port tracks to the left edge
+# Run the input and bias tracks out to the left edge.
 set port_x [expr {$cell_left + 0.25}]
 foreach {channel net} {1 IB 2 INP 2 INN} {
     lappend track_span($channel,$net) $port_x
@@ -404,7 +407,7 @@ foreach channel {1 2 3 4} {
     }
 }
 
-# Check the metal2 shapes of different nets for spacing
+# Check the metal2 of different nets for spacing.
 set clashes 0
 set count [llength $metal2_shapes]
 for {set i 0} {$i < $count} {incr i} {
