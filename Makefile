@@ -7,7 +7,7 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := seccds_ota seccds_bias seccds_tg
+DRAWN := seccds_ota seccds_bias seccds_tg seccds_caps
 
 .PHONY: all seq seq-test synth flow flow-test stimulus layout conversion crossings mismatch long-window first-conversion linearity test unit-tests signoff pending clean
 

@@ -3,24 +3,25 @@
 .subckt seccds_caps PIN_A REF_A PIN_B REF_B C2_A C2_B S N3 C3Z_S C3Z_N VSS
 
 * C1a, 16 units of 0.375 pF
-* 13.54 um squares give 0.375 pF with the kit's 0.15 um edge growth.
-* Units 11 to 16 turn their metal3 plate to island a. In the transfer island a moves
+* 13.54 um squares give 0.375 pF with the kit's 0.15 um edge growth. The drawn
+* pitch is 17.7 by 16.8 um, so that each capm plate keeps 1.34 um from the next
+* unit's metal3 and a VSS shield runs between the rows.
+* Units 3 to 16 turn their metal3 plate to island a. In the transfer island a moves
 * by 0.7 dV and island b by 0.3 dV, so each fF on island a lowers the gain by 0.012%,
 * each fF on island b raises it by 0.005%, and each fF on c2_a, which carries its
-* excursion into S in phi3, raises it by 0.027%. Each island also carries nine
-* switch gates (eight plate switches and its island switch), about 15 fF, so the
-* 27.4 fF of plate on island a balances those, C2's 54.8 fF plate on island b and
-* about 6 fF of switches and wire on c2_a.
+* excursion into S in phi3, raises it by 0.027%. The extracted array puts 25 fF on
+* c2_a, 30 fF on ref_b and 74 fF on c2_b, beside the nine switch gates that each
+* island carries, and the 108 fF of plate and shield on island a balances them.
 xc1a_1 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc1a_2 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_3 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_4 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_5 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_6 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_7 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_8 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_9 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-xc1a_10 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_3 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_4 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_5 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_6 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_7 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_8 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_9 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
+xc1a_10 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc1a_11 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc1a_12 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc1a_13 PIN_A REF_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
@@ -75,22 +76,5 @@ xc3z_7 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3z_8 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3z_9 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
 xc3z_10 C3Z_S C3Z_N sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54
-
-* metal3 plate loads
-* The kit's MIM model has no bottom-plate parasitic, so each metal3 plate carries
-* 12.37 aF/um2 x 187.5 um2 plus 40.99 aF/um x 54.8 um, 4.57 fF a unit, to substrate.
-cpar_pin_a PIN_A VSS 45.7f
-cpar_ref_a REF_A VSS 27.42f
-cpar_pin_b PIN_B VSS 73.1f
-cpar_c2_b C2_B VSS 54.8f
-cpar_n3 N3 VSS 9.14f
-cpar_c3z_n C3Z_N VSS 45.7f
-
-* estimated wire loads of the capm plates
-cwire_ref_a REF_A VSS 4f
-cwire_ref_b REF_B VSS 4f
-cwire_c2_a C2_A VSS 4f
-cwire_s S VSS 3f
-cwire_c3z_s C3Z_S VSS 3f
 
 .ends seccds_caps

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["seccds_ota", "seccds_bias", "seccds_tg"]
+CELLS = ["seccds_ota", "seccds_bias", "seccds_tg", "seccds_caps"]
 
 
 def render(gds, png, layers):
