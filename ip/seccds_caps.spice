@@ -9,7 +9,7 @@
 * Units 3 to 16 turn their metal3 plate to island a. In the transfer island a moves
 * by 0.7 dV and island b by 0.3 dV, so each fF on island a lowers the gain by 0.012%,
 * each fF on island b raises it by 0.005%, and each fF on c2_a, which carries its
-* excursion into S in phi3, raises it by 0.027%. The extracted array puts 25 fF on
+* excursion into S in phi3, raises it by 0.027%. The extracted array puts 26 fF on
 * c2_a, 30 fF on ref_b and 74 fF on c2_b, beside the nine switch gates that each
 * island carries, and the 108 fF of plate and shield on island a balances them.
 xc1a_1 REF_A PIN_A sky130_fd_pr__cap_mim_m3_1 w=13.54 l=13.54

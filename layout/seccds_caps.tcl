@@ -210,7 +210,7 @@ proc row_lines {row column} {
 }
 
 # Island tracks leave their row through the gap beside it rather than over the
-# dummy unit, which would load them with 3 to 4 fF of VSS each.
+# dummy unit, which would load each with a few fF more of VSS.
 array set exit_gap [list \
     2,C2_A [expr {[row_y 2] + $pitch_y / 2.0}] \
     2,C2_B [expr {[row_y 2] - $pitch_y / 2.0}] \
@@ -494,8 +494,8 @@ foreach {row low high} $wall_spans {
     }
 }
 
-# Tap the substrate west of the buses, beside row 2 where the side buses break,
-# so that the plates' loads to substrate land on VSS
+# Tie the substrate to VSS west of the buses, beside row 2 where the side buses
+# break, since the cell holds no other diffusion
 set tap_y [expr {[row_y 2] + 4.0}]
 set tap_x [expr {$bus_x(L2) - 3.0}]
 hwire metal4 $tap_y [expr {$tap_x + 0.9}] $west_column 0.5
