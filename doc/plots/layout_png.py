@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["seccds_ota", "seccds_bias", "seccds_tg", "seccds_buf"]
+CELLS = ["seccds_ota", "seccds_bias", "seccds_tg", "seccds_buf", "seccds_caps"]
 
 
 def render(gds, png, layers):
