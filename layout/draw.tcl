@@ -49,6 +49,38 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
+# Paint a via4 with its metal5 pad. Magic draws the 0.8 um cut with its 0.19 um
+# metal4 enclosure.
+proc via4 {x y {pad 1.6}} {
+    square metal5 $x $y $pad
+    square via4 $x $y 1.18
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Tie a unit's drain or source strip to its own ring on li. The contact sits sd um
+# from the centre and the ring ring um from it.
+proc tie_li {cx cy side sd ring {w 0.5}} {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set inner [expr {$cx + $sign * ($sd - 0.045)}]
+    set outer [expr {$cx + $sign * ($ring + 0.005)}]
+    set half [expr {min(0.25, $w / 2.0)}]
+    rect li $inner [expr {$cy - $half}] $outer [expr {$cy + $half}]
+}
+
+# Join the units' ring metal into one line
+proc ring_line {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+proc gate_via {cx y} {
+    rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.16}] [expr {$cx + 0.2}] [expr {$y + 0.16}]
+    via1 $cx $y
+}
+
 # Label a net, or a port, on a metal rectangle given in um
 proc net_label {name layer x1 y1 {x2 {}} {y2 {}}} {
     if {$x2 eq {}} {set x2 $x1}
@@ -94,10 +126,21 @@ proc cell_box {name} {
 }
 
 # Place a kit device with its fixed box centred on x y (um), turned by orient
-# (N, FN, R90), and return the placed fixed box in um
+# (N, FN, R90), and return the placed fixed box in um. Magic flips and turns a
+# cell about its bounding box, which on some generators reaches past the fixed
+# box on one side, so the fixed box is found again from the bounding box.
 proc place {device name x y orient args} {
-    lassign [generate $device $name {*}$args] x1 y1 x2 y2
     set spare -1000.0
+    lassign [generate $device $name {*}$args] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+
+    # fixed box against the bounding box, before the turn
+    lassign [cell_box $name] bx1 by1 bx2 by2
+    set left [expr {0.0 - $bx1}]
+    set right [expr {$bx2 - $width}]
+    set bottom [expr {$spare - $by1}]
+
     select cell $name
     switch $orient {
         N   {}
@@ -106,15 +149,20 @@ proc place {device name x y orient args} {
         default {error "unknown orientation $orient"}
     }
     select clear
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    if {$orient eq "R90"} {lassign [list $height $width] width height}
+    lassign [cell_box $name] bx1 by1 bx2 by2
 
-    # The generator puts the fixed box's lower left at the cursor, and a flip or a
-    # quarter turn (clockwise) keeps it there.
-    set cx [expr {$width / 2.0}]
-    set cy [expr {$spare + $height / 2.0}]
-    shift $name [expr {$x - $cx}] [expr {$y - $cy}]
+    # A flip mirrors the margins in x, and a clockwise quarter turn takes the
+    # bottom margin to the left and the right margin to the bottom.
+    switch $orient {
+        N   {set fx [expr {$bx1 + $left}]; set fy [expr {$by1 + $bottom}]}
+        FN  {set fx [expr {$bx1 + $right}]; set fy [expr {$by1 + $bottom}]}
+        R90 {
+            set fx [expr {$bx1 + $bottom}]
+            set fy [expr {$by1 + $right}]
+            lassign [list $height $width] width height
+        }
+    }
+    shift $name [expr {$x - $fx - $width / 2.0}] [expr {$y - $fy - $height / 2.0}]
     return [list [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]]
 }

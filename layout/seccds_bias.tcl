@@ -41,11 +41,6 @@ set iota_drop_x 81.0
 set ibuf_drop_x 82.0
 set track_pitch 0.6
 
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 # Place a kit device centred on x y (um) and keep its geometry
 proc place_device {name type x y args} {
     global device

@@ -145,20 +145,6 @@ proc stub {channel net x y} {
     land $channel $net $x
 }
 
-# Tie a drain or source strip to the unit's ring on li
-proc tie_li {cx cy side sd ring w} {
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set inner [expr {$cx + $sign * ($sd - 0.045)}]
-    set outer [expr {$cx + $sign * ($ring + 0.005)}]
-    set half [expr {min(0.25, $w / 2.0)}]
-    rect li $inner [expr {$cy - $half}] $outer [expr {$cy + $half}]
-}
-
-proc gate_via {cx y} {
-    rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.16}] [expr {$cx + 0.2}] [expr {$y + 0.16}]
-    via1 $cx $y
-}
-
 # Place a row of units from x0, aligned on its ring line (bottom or top edge at
 # edge_y), with stubs into the channels below and above. Return the row's right end.
 proc place_row {row units x0 edge_y align below above} {
@@ -218,11 +204,6 @@ proc place_row {row units x0 edge_y align below above} {
         incr index
     }
     return $x
-}
-
-# Join the units' ring metal into one line
-proc ring_line {x1 x2 y} {
-    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
 proc row_height {units} {

@@ -89,27 +89,13 @@ proc strip_side {column} {
     expr {$column <= floor($::centre_column) ? -1 : 1}
 }
 
-# Place a unit centred at x y, with metal4 over the whole capm plate. Magic
-# flips a cell about its bounding box, which on this generator reaches 1.46 um
-# past the fixed box on the strip's side, so a flipped unit is moved back until
-# its fixed box is centred.
+# Place a unit centred at x y, flipped where its strip faces west, with metal4
+# over the whole capm plate
 proc place_unit {name x y column} {
-    if {[strip_side $column] < 0} {
-        place sky130_fd_pr__cap_mim_m3_1 $name $x $y FN \
-            w $::unit_side l $::unit_side ccov $::contact_cover
-        lassign [cell_box $name] x1 y1 x2 y2
-        shift $name [expr {$x + $::plate3_half - $x2}] 0
-    } else {
-        place sky130_fd_pr__cap_mim_m3_1 $name $x $y N \
-            w $::unit_side l $::unit_side ccov $::contact_cover
-    }
+    set orient [expr {[strip_side $column] < 0 ? "FN" : "N"}]
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $y $orient \
+        w $::unit_side l $::unit_side ccov $::contact_cover
     square metal4 $x $y [expr {2 * $::plate_half}]
-}
-
-# Magic's via4 is the 0.8 um cut with its 0.19 um metal4 enclosure
-proc via4 {x y} {
-    square metal5 $x $y $::track_width
-    square via4 $x $y 1.18
 }
 
 # Widen a unit's strip to a via4 landing at height y and return the landing's x

@@ -76,29 +76,9 @@ proc unit_x {origin pitch index} {
     return [expr {$origin + $pitch / 2.0 + $index * $pitch}]
 }
 
-# Tie a unit's drain or source to its own ring on li.
-# The contact sits sd um from the centre and the ring ring um from it.
-proc tie_li {cx cy side sd ring} {
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set inner [expr {$cx + $sign * ($sd - 0.045)}]
-    set outer [expr {$cx + $sign * ($ring + 0.005)}]
-    rect li [expr {min($inner, $outer)}] [expr {$cy - 0.25}] [expr {max($inner, $outer)}] [expr {$cy + 0.25}]
-}
-
 # Tie a dummy's gate contact row to the ring row that carries metal1.
 proc tie_gate {cx gate_y ring_y} {
     rect metal1 [expr {$cx - 0.3}] [expr {min($gate_y, $ring_y)}] [expr {$cx + 0.3}] [expr {max($gate_y, $ring_y)}]
-}
-
-# Join the units' ring metal into one line. The ring vias cover 90% of a side,
-# which keeps the mcon rows of neighbouring units 0.19 um apart.
-proc ring_line {x1 x2 y} {
-    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
-proc gate_via {cx y} {
-    rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.16}] [expr {$cx + 0.2}] [expr {$y + 0.16}]
-    via1 $cx $y
 }
 
 # resistor array
@@ -305,6 +285,9 @@ set n_ring [expr {$nx2 - 0.085}]
 set p_ring [expr {$px2 - 0.085}]
 set vss_y [expr {$n_y - $ny2}]
 set pair_ring_y [expr {$pair_y - $ny2}]
+
+# Join each row's ring metal into one line. The ring vias cover 90% of a side,
+# which keeps the mcon rows of neighbouring units 0.19 um apart.
 ring_line [expr {$n_left - $n_ring}] [expr {$n_right + $n_ring}] $vss_y
 ring_line [expr {$pair_left - $n_ring}] [expr {$pair_right + $n_ring}] $pair_ring_y
 ring_line [expr {$p_left - $p_ring}] [expr {$p_right + $p_ring}] $p_top
