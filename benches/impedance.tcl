@@ -6,11 +6,10 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval impedance {
     # datasheet's gain magnitude in the impedance mode, |G_Z|
-    # The capacitor ratio gives 0.4, and the islands' plate loads, which were
-    # balanced for the charge-balance excursions, take the simulated gain 0.05 to
-    # 0.36% below it over 200 ohm to 5 kohm and the three corners. 0.3992 centres
-    # that spread.
-    variable gain 0.3992
+    # The capacitor ratio gives 0.4. The drawn array's island loads, balanced for
+    # the charge-balance excursions, take the simulated gain 0.2 to 0.55% below it
+    # over 200 ohm to 5 kohm and the three corners. 0.3985 centres that spread.
+    variable gain 0.3985
     variable phase_length 200e-6
     # blocking capacitance at its -10% value, which the current rule assumes
     variable rule_capacitance 0.9e-6

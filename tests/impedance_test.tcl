@@ -232,7 +232,7 @@ puts "pass  a correct stimulus passes its own check"
 # factor of 2, a swapped sign and a late reversal
 lassign [measured $probes_list [synthetic $probes_list gain [expr {$impedance::gain * 1.01}]]] high
 lassign [measured $probes_list [synthetic $probes_list gain 0.4]] ideal
-check "the capacitor ratio's 0.4 reads 0.2% high against the datasheet's 0.3992" {[near [impedance::error_pct $plain [lindex $ideal 0]] [expr {100 * (0.4 / 0.3992 - 1)}] 1e-6]}
+check "the capacitor ratio's 0.4 reads 0.38% high against the datasheet's 0.3985" {[near [impedance::error_pct $plain [lindex $ideal 0]] [expr {100 * (0.4 / 0.3985 - 1)}] 1e-6]}
 check "a gain 1% high reads R 1% high" {[near [impedance::error_pct $plain [lindex $high 0]] 1.0 1e-6]}
 lassign [measured $probes_list [synthetic $probes_list gain [expr {$impedance::gain * 2}]]] doubled
 check "a doubled gain reads 100%" {[near [impedance::error_pct $large [lindex $doubled 1]] 100.0 1e-5]}

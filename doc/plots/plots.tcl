@@ -109,7 +109,7 @@ foreach corner $corners {
 gnuplot impedance_error "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out impedance_error.png]'
 set xlabel 'tissue resistance R (ohm)'
-set ylabel 'R read with G_Z = 0.3992, error (%)'
+set ylabel 'R read with G_Z = 0.3985, error (%)'
 set title 'Impedance mode, partly extracted circuit, zconv bench, 13 probes a corner'
 set grid
 set logscale x
