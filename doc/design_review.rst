@@ -255,9 +255,9 @@ Findings of the review of the impedance mode
      - The island plate balance was set for the charge-balance excursions, so G_Z
        reads low by an amount that depends on R.
      - degrades the 1% target
-     - The datasheet's one G_Z is the simulated effective value, 0.3992, which centres
-       the spread of 0.05 to 0.36% below the capacitor ratio's 0.4 over 200 ohm to
-       5 kohm and the three corners.
+     - The datasheet's one G_Z is the simulated effective value, which centres the
+       spread below the capacitor ratio's 0.4 over 200 ohm to 5 kohm and the three
+       corners. With the drawn array it is 0.3985, and the spread is 0.19 to 0.56%.
      - zconv bench at 200 ohm, 1 kohm and 5 kohm at every corner (impedance row)
    * - Z5
      - At dV = 0.1 V the known terms exceed 1%.
@@ -345,6 +345,12 @@ Findings of the review of the third landing
        datasheet labels the whole-circuit figures partly extracted. The figures here
        are refreshed, the README names every planted fault, the Makefile and the
        layout picture script stop when PDK_ROOT is unset, and the test has a
-       condition. The layout findings are not changed in this step, and are left for
-       the drawing of the capacitor array and the buffer.
-     - tests/measure_test.tcl, the settling row, and this table
+       condition. In layout, the bias resistor is folded into fifteen segments
+       beside the 1:8 array (8,401 to 3,899 um2), the array has a ring of tied-off
+       dummy units, the switch's body rings are contacted to VSS and VDD, and the
+       OTA's capacitors are stacked beside the Miller capacitor (17,379 to 14,078
+       um2). The metal4 excess is the same on every unit of the drawn array, whose
+       island balance is derived from its extraction.
+     - tests/measure_test.tcl, the settling row, this table, and the seccds_bias,
+       seccds_tg and seccds_caps configurations (DRC, LVS and their rows on the
+       extracted blocks)

@@ -23,24 +23,32 @@ The circuit follows the switched-capacitor gain stage of *Module for Stimuli Con
 
 C1a samples the pin before the pulse and C1b after it. In the transfer the pin drives both, and the two islands share charge through C2. In the amplify step C2 discharges onto C3 around the OTA, which was autozeroed in every other step, so the gain is G = -C1 C2/(C3 (2 C2 + C1)) = -2.4 with C1:C1:C2:C3 = 40:40:30:5.
 
-The islands' loads would change the gain. C2's metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and the switches and wire on c2_a carry island a's 0.7 dV excursion into S. Six of C1a's 16 units put their metal3 plate on island a, whose load, beside the nine switch gates that each island carries, lowers the gain by the amount that these raise it, so the effective ratio stays 40:40:30:5 over the corners.
+The islands' loads would change the gain. C2's metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and the switches and wire on c2_a carry island a's 0.7 dV excursion into S. Fourteen of C1a's 16 units put their metal3 plate on island a, whose load lowers the gain by the amount that the drawn array's 26 fF on c2_a and 30 and 74 fF on island b raise it, beside the nine switch gates that each island carries, so the effective ratio stays 40:40:30:5 over the corners. The balance comes from the extracted array.
 
 | Cell | File | Content | View |
 |---|---|---|---|
 | seccds_bias | ip/seccds_bias.spice | weak-inversion beta multiplier with a res_high_po resistor, start-up, EN power-down, 0.5 uA to the OTA and to the buffer | drawn, layout/seccds_bias.tcl |
 | seccds_ota | ip/seccds_ota.spice | two-stage Miller OTA, NMOS input pair, pfet_01v8_lvt loads, 7 pF MIM Miller capacitor, 4 pF MIM band limit on the output, RC filter on the nfet bias gates | drawn, layout/seccds_ota.tcl |
 | seccds_tg | ip/seccds_tg.spice | transmission gate with its own inverter, one geometry for all 45 positions (S1a, S1b, S1ae and S1be are eight gates each, so that the sampling path lags the pin by under 0.5 us at ss_cold) | drawn, layout/seccds_tg.tcl |
-| seccds_buf | ip/seccds_buf.spice | unity-gain two-stage buffer with complementary lvt input pairs, for the 4 pF ADC load | schematic |
-| seccds_caps | ip/seccds_caps.spice | C1a, C1b, C2, C3 and C3z in 0.375 pF cap_mim_m3_1 units, with their metal3 plate loads | schematic |
+| seccds_buf | ip/seccds_buf.spice | unity-gain two-stage buffer with complementary lvt input pairs, two units a side, for the 4 pF ADC load | drawn, layout/seccds_buf.tcl |
+| seccds_caps | ip/seccds_caps.spice | C1a, C1b, C2, C3 and C3z in 0.375 pF cap_mim_m3_1 units, in one array inside a ring of dummy units | drawn, layout/seccds_caps.tcl |
 | seccds, seccds_core | ip/seccds.spice | top level, switch network and the ZMODE inverter; the core has the loop nodes and each block's supply on ports for the benches | schematic |
 | seccds_seq | rtl/seccds_seq.sv | phase sequencer, run in ngspice through d_cosim by rtl/seccds_seq_cosim.sv | RTL, routed by flow/seccds_seq.tcl |
 | seccds_model | model/seccds_model.sv | real-number model of the IP for chip simulation | SystemVerilog |
 
-The drawn blocks are Magic scripts that place the kit's device generators. The OTA's input pair is common-centroid, its load, driver and current-source units are interdigitated in rows with dummies at the ends, and its resistor segments lie side by side between dummies. The bias's 1:8 nfet array is a 3x3 array around its reference unit, its pfet mirror is interdigitated, and its resistor segments lie between dummies. `make layout` writes their GDS to build/layout, and doc/plots/layout_png.py draws the pictures below.
+Every analog block is drawn by a Magic script that places the kit's device generators through the drawing steps in layout/draw.tcl. The OTA's input pair is common-centroid, its load, driver and current-source units are interdigitated in rows with dummies at the ends, its resistor segments lie side by side between dummies, and its filter and band-limiting capacitors stand beside the Miller capacitor. The bias's 1:8 nfet array is a 3x3 array around its reference unit inside a ring of tied-off dummies, its pfet mirror is interdigitated, and its resistor is folded into fifteen 40 um segments beside the array, between dummies. The switch's body rings are contacted to VSS and VDD on the sides away from A and B. The buffer's two input pairs are drawn ABBA with dummies, the pfet pair in its own n-well on tail_p, its mirrors and folding sources interdigitated with dummies at the row ends, and a VSS guard bar between the input pairs and the output stage. The capacitor array holds its 56 units on a 17.7 by 16.8 um pitch inside a ring of 34 dummy units tied to VSS. C1a and C1b take four rows in the order a b b a, and C2, C3 and C3z take the three rows on the edge that will face the OTA, each symmetric about the array's centre line. The island nets carry no routing metal3, each unit lies under one metal5 line of each of its nets so that every unit carries the same excess, and VSS shields run between the rows. `make layout` writes the GDS to build/layout, and doc/plots/layout_png.py draws the pictures below.
 
-| seccds_ota (166.4 x 104.5 um) | seccds_bias (66.8 x 125.7 um) | seccds_tg (4.1 x 5.7 um) |
-|---|---|---|
-| ![OTA](doc/plots/seccds_ota.png) | ![bias](doc/plots/seccds_bias.png) | ![switch](doc/plots/seccds_tg.png) |
+| seccds_caps (189.3 x 160.6 um) | seccds_ota (133.2 x 105.8 um) | seccds_buf (73.1 x 46.1 um) | seccds_bias (82.2 x 47.5 um) | seccds_tg (4.1 x 5.7 um) |
+|---|---|---|---|---|
+| ![array](doc/plots/seccds_caps.png) | ![OTA](doc/plots/seccds_ota.png) | ![buffer](doc/plots/seccds_buf.png) | ![bias](doc/plots/seccds_bias.png) | ![switch](doc/plots/seccds_tg.png) |
+
+| Block | Area before (um2) | Area now (um2) | Change |
+|---|---|---|---|
+| seccds_caps | not drawn | 30,390 | drawn, 10,270 of it MIM plate |
+| seccds_ota | 17,379 (166.4 x 104.5 um) | 14,092 | capacitors stacked beside the Miller capacitor |
+| seccds_buf | not drawn | 3,367 | drawn |
+| seccds_bias | 8,401 (66.8 x 125.7 um) | 3,906 | resistor folded beside the 1:8 array |
+| seccds_tg | 23.3 (4.1 x 5.7 um) | 23.3 | body rings contacted inside the same outline |
 
 ## Results
 

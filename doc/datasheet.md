@@ -90,9 +90,9 @@ en passes a two-flop synchroniser, so the sequencer acts on it up to two clocks 
 
 With zmode high, a conversion measures the electrode's access resistance R instead of a charge residue. Your stimulator sends a biphasic probe of programmed current I, cathodic first, with the isolation switch closed: it sinks I while stim is high and phase is low, and sources I while both are high. It must reverse within 0.2 us of phase's rising edge, and its output must stay between VSS and VDD (its compliance is the monitor's own supply). C1a samples the pin 2 clocks into the first phase and C1b 2 clocks into the second. The blocking capacitor holds the same voltage at both instants, because they lie symmetrically about the reversal, so the samples differ by the jump of the tissue resistor's drop, dV = 2 I R. ZMODE places C3z (3.75 pF) beside C3, which lowers the gain to G_Z, so that dV up to 1.2 V stays inside the output range. Compute
 
-R = (VREF - VOUT) / (2 x 0.3992 x I).
+R = (VREF - VOUT) / (2 x 0.3985 x I).
 
-0.3992 is the simulated effective |G_Z|, one value for every corner. The capacitor ratio alone gives 0.4, and the islands' plate loads, which are balanced for the charge-balance mode's excursions, take the effective gain to 0.3986 to 0.3998 over 200 ohm to 5 kohm and the three corners (zconv bench, partly extracted).
+0.3985 is the simulated effective |G_Z|, one value for every corner. The capacitor ratio alone gives 0.4, and the islands' plate loads, which are balanced for the charge-balance mode's excursions, take the effective gain to 0.3978 to 0.3992 over 200 ohm to 5 kohm and the three corners, with a mean of 0.3983 to 0.3984 at each corner (zconv bench, extracted).
 
 ### Probe timing
 
@@ -151,7 +151,7 @@ VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt
 | Settling at the ADC sample, input-referred | | 0.049 | 0.081 | mV | estimate, see below | partly extracted, conv |
 | Reading of +100 mV through 1.1 uF and 5 kohm | 99.954 | 100.01 | 100.08 | mV | from 0.9 V | partly extracted, func |
 | First reading after 20 ms of idle from power-up, error | | 0.020 | 0.089 | mV | +100 mV through 1.1 uF and 5 kohm | partly extracted, `make first-conversion` |
-| Impedance reading error, abs(R_read/R - 1) | | 0.138 | 0.163 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3992 | partly extracted, zconv |
+| Impedance reading error, abs(R_read/R - 1) | | 0.138 | 0.163 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3985 | partly extracted, zconv |
 | Impedance reading error, 1% phase mismatch | | 0.179 | 0.299 | % | 200 ohm, 0.9 uF, 1 mA; max at ss_cold | partly extracted, zconv |
 | Open lead, VOUT | 0.188 | 0.188 | 0.336 | V | 10 Mohm, 134 uA | partly extracted, zconv |
 | Open lead, pin beyond the rails | | 2.1 | 7.5 | mV | 10 Mohm, 134 uA | partly extracted, zconv |
@@ -214,7 +214,7 @@ The real-number model against the transistors (`make linearity` for the model, t
 
 Both are read at VOUT, the transistors 6 us before VALID falls and the model as it falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.20 mV (ss_cold) and 0.20 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.48 mV at VOUT. The model's gain is 0.05 to 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.06 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
 
-The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3992 (zconv bench, partly extracted, the same run):
+The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3985 (zconv bench, partly extracted, the same run):
 
 ![impedance error](plots/impedance_error.png)
 

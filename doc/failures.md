@@ -146,3 +146,31 @@ After the plate switches grew to eight gates, the conv bench's own check failed 
 ## The longest window's error grew to 0.47 mV
 
 With eight plate-switch gates on each island, `make long-window` (window of 255 clocks at ff_hot) read 0.47 and 0.38 mV at +-200 mV, where the single gates read 0.10 mV. Both readings moved by the same -0.43 mV, an offset that grows with the window. While STIM is high the isolation switch is open and the pin floats, and in the bench it leaks from 0.90 to 0.80 V over 12 ms. C1a's pin plate follows it through the open S1a gates, island a follows the pin plate through C1a, and the eight open S1ae gates then leak island a's charge towards the OTA's output at the 0.1 V that this leaves across them. The error stays inside the 1 mV error row and the 0.5 mV stretch row at the longest window, and the conv bench's window of 10 clocks reads 0.18 mV or less at every corner, so the design was kept and the datasheet gives the longest window's figure. Holding the pin plate through the window would remove the drift, but it changes the sequence that the review of the first landing fixed.
+
+## A flipped MIM unit landed 1.46 um off its place
+
+The drawing steps' first `place` assumed that a flip keeps the generator's fixed box where it was. Magic flips a cell about its bounding box, and the MIM generator's metal3 plate reaches 1.46 um past the fixed box on the strip's side, so every unit drawn with its strip to the west sat 1.46 um east of its column. `place` now measures the fixed box's margins inside the bounding box before the flip or turn and finds the box again from them. The five drawn blocks gave the same GDS, layer by layer, before and after the change.
+
+## Metal5 over another net's plate raised the gain to 2.431
+
+In the first drawn array every capm plate's net ran on metal5 across the rows, and Magic counts fringe field within about 8 um, so a metal5 line of the other net over a unit added about 4.5 fF between its two plates. The C1 and C2 rows had such lines and C3's row did not, and the model bench read a gain of 2.4309. Every unit now has one line of each of its own nets over it, so every unit carries the same excess.
+
+## Unshielded rows coupled the islands to each other
+
+Without shields between the rows, REF_A coupled 14 fF to PIN_B and about 9 fF each to REF_B and C2_A. The transistors read a gain of 2.440, while the model, whose array takes only each net's load to ground, read 2.408, 3.3 mV apart at VOUT. VSS shields on metal3 and metal4 between the rows took every cross-coupling between different capacitors' nets below 0.8 fF.
+
+## Parallel buses loaded c2_a by 24 fF
+
+Long buses of different nets side by side at the array's edge put 24 fF on c2_a, where each fF raises the gain by 0.027%. The buses were removed.
+
+## C3 read 0.1% below C3z
+
+A unit whose metal4 strip faces a unit of its own capacitor gains about 0.57 fF between its plates, and C3's two units faced C3z's, so C3 read 0.1% low against C3z. VSS walls between the units of the two rows nearest the OTA's edge took the difference out.
+
+## The drawn array lowered G_Z by 0.2%
+
+The drawn array carries 30 fF on ref_b and 74 fF on c2_b, where the estimates were 4 and 55 fF, and 26 fF on c2_a, where the estimate was 4 fF. Fourteen of C1a's units turned to island a bring the charge-balance gain back to 2.3987 to 2.3997, but the impedance mode's islands swing differently, and once the gain is balanced each fF on island b lowers G_Z by about 0.0036%. Over 200 ohm to 5 kohm and the corners, the effective G_Z moved from between 0.3986 and 0.3998 to between 0.3978 and 0.3992, and its mean at each corner to 0.3983 or 0.3984, 0.2% below the datasheet's 0.3992. No plate orientation mends both, because turning one C1a unit moves the gain by 0.052% and G_Z by only 0.024%. The datasheet's G_Z is the simulated effective value, so it now reads 0.3985, which centres the extracted spread, and the impedance error fell from 0.41% to 0.23%.
+
+## The buffer's first stage coupled to its cascode bias
+
+In the first buffer layout the tracks of the first stage's output ran beside the nfet cascode bias in two channels, 10.6 fF between them, and the phase margin at ff_hot read 70.8 degrees. The tracks were reordered, and the margin rose to 71.4 degrees.
