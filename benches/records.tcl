@@ -133,7 +133,7 @@ proc first_conversion {} {
 proc linearity {} {
     global config
     source benches/model/linearity.tcl
-    set text "The real-number model converts dV from -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V, driven by the sequencer's RTL. At each corner its parameters come from the model bench's block simulations (extracted OTA, bias and switches, schematic buffer and capacitor array). The reading is (VREF - VOUT)/2.4 at VALID's falling edge. Note that the model does not limit VOUT, so steps beyond +-200 mV, where VOUT leaves 0.42 to 1.38 V, show the ideal line.\n\n"
+    set text "The real-number model converts dV from -300 to +300 mV in 1 mV steps from 0.4, 0.9 and 1.4 V, driven by the sequencer's RTL. At each corner its parameters come from the model bench's block simulations (every analog block from its extracted layout). The reading is (VREF - VOUT)/2.4 at VALID's falling edge. Note that the model does not limit VOUT, so steps beyond +-200 mV, where VOUT leaves 0.42 to 1.38 V, show the ideal line.\n\n"
     append text "| Corner | Level (V) | Gain | Offset (mV) | Deviation from the line (uV) | Worst error, +-200 mV (mV) | Worst error, +-300 mV (mV) |\n"
     append text "|---|---|---|---|---|---|---|\n"
     foreach corner {tt ss_cold ff_hot} {

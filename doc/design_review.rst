@@ -342,7 +342,9 @@ Findings of the review of the third landing
        bias 1:8 array has no dummies, and Magic counts the metal4 over each MIM.
      - smaller findings
      - The settling samples lie a quarter of a half clock off every edge. The
-       datasheet labels the whole-circuit figures partly extracted. The figures here
+       datasheet labelled the whole-circuit figures partly extracted while the
+       array and the buffer were schematics, and labels them extracted now that
+       every analog block is drawn. The figures here
        are refreshed, the README names every planted fault, the Makefile and the
        layout picture script stop when PDK_ROOT is unset, and the test has a
        condition. In layout, the bias resistor is folded into fifteen segments

@@ -78,7 +78,7 @@ gnuplot error_vs_dv "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out error_vs_dv.png]'
 set xlabel 'pin step dV (mV)'
 set ylabel 'input-referred error (mV)'
-set title 'Error at the ADC sample, partly extracted circuit, conv bench, 24 conversions a corner'
+set title 'Error at the ADC sample, extracted circuit, conv bench, 24 conversions a corner'
 set grid
 set key top right
 set xrange \[-220:220\]
@@ -110,7 +110,7 @@ gnuplot impedance_error "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out impedance_error.png]'
 set xlabel 'tissue resistance R (ohm)'
 set ylabel 'R read with G_Z = 0.3985, error (%)'
-set title 'Impedance mode, partly extracted circuit, zconv bench, 13 probes a corner'
+set title 'Impedance mode, extracted circuit, zconv bench, 13 probes a corner'
 set grid
 set logscale x
 set key top left
@@ -131,7 +131,7 @@ set multiplot layout 2,1
 set grid
 set xrange \[0.25:1.75\]
 set ylabel 'V'
-set title 'One +100 mV conversion at tt, func bench, partly extracted circuit'
+set title 'One +100 mV conversion at tt, func bench, extracted circuit'
 set key outside right
 plot '$table' using (\$1*1e3):7 with lines lw 2 title 'VIN', \\
      '' using (\$1*1e3):10 with lines lw 2 title 'VOUT', \\
@@ -164,7 +164,7 @@ gnuplot mismatch_histogram "set terminal pngcairo size 640,400 font ',10'
 set output '[file join $out mismatch_histogram.png]'
 set xlabel 'input-referred error (mV)'
 set ylabel 'conversions'
-set title 'Error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V, partly extracted circuit'
+set title 'Error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V, extracted circuit'
 set grid
 set style fill solid 0.6
 set boxwidth 0.045

@@ -38,50 +38,52 @@ The islands' loads would change the gain. C2's metal3 plate sits on island b, wh
 
 Every analog block is drawn by a Magic script that places the kit's device generators through the drawing steps in layout/draw.tcl. The OTA's input pair is common-centroid, its load, driver and current-source units are interdigitated in rows with dummies at the ends, its resistor segments lie side by side between dummies, and its filter and band-limiting capacitors stand beside the Miller capacitor. The bias's 1:8 nfet array is a 3x3 array around its reference unit inside a ring of tied-off dummies, its pfet mirror is interdigitated, and its resistor is folded into fifteen 40 um segments beside the array, between dummies. The switch's body rings are contacted to VSS and VDD on the sides away from A and B. The buffer's two input pairs are drawn ABBA with dummies, the pfet pair in its own n-well on tail_p, its mirrors and folding sources interdigitated with dummies at the row ends, and a VSS guard bar between the input pairs and the output stage. The capacitor array holds its 56 units on a 17.7 by 16.8 um pitch inside a ring of 34 dummy units tied to VSS. C1a and C1b take four rows in the order a b b a, and C2, C3 and C3z take the three rows on the edge that will face the OTA, each symmetric about the array's centre line. The island nets carry no routing metal3, each unit lies under one metal5 line of each of its nets so that every unit carries the same excess, and VSS shields run between the rows. `make layout` writes the GDS to build/layout, and doc/plots/layout_png.py draws the pictures below.
 
-| seccds_caps (189.3 x 160.6 um) | seccds_ota (133.2 x 105.8 um) | seccds_buf (73.1 x 46.1 um) | seccds_bias (82.2 x 47.5 um) | seccds_tg (4.1 x 5.7 um) |
+| seccds_caps (189.4 x 160.6 um) | seccds_ota (133.1 x 105.8 um) | seccds_buf (73.1 x 46.0 um) | seccds_bias (82.1 x 47.5 um) | seccds_tg (4.1 x 5.6 um) |
 |---|---|---|---|---|
 | ![array](doc/plots/seccds_caps.png) | ![OTA](doc/plots/seccds_ota.png) | ![buffer](doc/plots/seccds_buf.png) | ![bias](doc/plots/seccds_bias.png) | ![switch](doc/plots/seccds_tg.png) |
 
 | Block | Area before (um2) | Area now (um2) | Change |
 |---|---|---|---|
-| seccds_caps | not drawn | 30,390 | drawn, 10,270 of it MIM plate |
-| seccds_ota | 17,379 (166.4 x 104.5 um) | 14,092 | capacitors stacked beside the Miller capacitor |
-| seccds_buf | not drawn | 3,367 | drawn |
-| seccds_bias | 8,401 (66.8 x 125.7 um) | 3,906 | resistor folded beside the 1:8 array |
-| seccds_tg | 23.3 (4.1 x 5.7 um) | 23.3 | body rings contacted inside the same outline |
+| seccds_caps | not drawn | 30,410 (189.4 x 160.6 um) | drawn, 10,270 of it MIM plate |
+| seccds_ota | 17,379 (166.4 x 104.5 um) | 14,078 (133.1 x 105.8 um) | capacitors stacked beside the Miller capacitor |
+| seccds_buf | not drawn | 3,363 (73.1 x 46.0 um) | drawn |
+| seccds_bias | 8,401 (66.8 x 125.7 um) | 3,899 (82.1 x 47.5 um) | resistor folded beside the 1:8 array |
+| seccds_tg | 23.1 (4.1 x 5.6 um) | 23.1 (4.1 x 5.6 um) | body rings contacted inside the same outline |
+
+The areas now are signoff's area_um2 figures from each block's own configuration, and those before were read off the GDS that the earlier scripts drew.
 
 ## Results
 
-Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`). The OTA, the bias and every switch are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads. signoff marks a row "on the schematic" while any block of the run is still a schematic. The error row holds 10 mismatch seeds at each corner. Every configuration ended SIGNOFF PASS, and signoff/pending is empty.
+Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`); the Where column of the two slack rows names the flow script's own corner and check, where signoff prints tt. All five analog blocks, the capacitor array, the OTA, the buffer, the bias and every switch, are simulated from their extracted layout, and only the wires between the blocks in seccds_core are estimated loads (ip/seccds.spice). No row is marked "on the schematic". The error row holds 10 mismatch seeds at each corner. Every configuration ended SIGNOFF PASS, and signoff/pending is empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3987 | V/V | ss_cold | 2.3987 | 2.3997 | met on the schematic |
-| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.23563 | mV | ff_hot sample 5 | 0.0001691 | 0.23563 | met on the schematic |
-| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.081228 | mV | ff_hot | 4.7294e-08 | 0.081228 | met on the schematic |
-| Input-referred error at every corner, without mismatch | at most 0.5 | 0.1795 | mV | ff_hot | 0.00087224 | 0.1795 | met on the schematic (stretch) |
-| Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 100.01 | mV | tt | 100.01 | 100.01 | met on the schematic |
-| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 100.08 | mV | ff_hot | 99.954 | 100.08 | met on the schematic |
-| OTA phase margin in the phi3 feedback configuration | at least 60 | 88.66 | deg | ff_hot | 88.66 | 101.55 | met on the schematic |
-| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 65.149 | deg | ss_cold | 65.149 | 65.927 | met on the schematic |
-| Output buffer phase margin at unity gain with the 4 pF ADC load | at least 60 | 73.499 | deg | ff_hot | 73.499 | 106.79 | met on the schematic |
+| Gain magnitude, (Vout(+dV) - Vout(-dV))/(2 dV) for dV of 10 to 200 mV | at least 2.376, at most 2.424 | 2.3987 | V/V | ss_cold | 2.3987 | 2.3997 | met |
+| Input-referred error, untrimmed, for every listed dV and pre-pulse level | at most 1 | 0.27546 | mV | ss_cold sample 2 | 1.1289e-05 | 0.27546 | met |
+| Output settling error at the end of phi3, input-referred | at most 0.5 | 0.096423 | mV | ss_cold | 2.256e-09 | 0.096423 | met |
+| Input-referred error at every corner, without mismatch | at most 0.5 | 0.17379 | mV | ff_hot | 0.0013671 | 0.17379 | met (stretch) |
+| Reading of a +100 mV step through the bench stimulator, typical corner | at least 99, at most 101 | 99.996 | mV | tt | 99.996 | 99.996 | met |
+| Reading of a +100 mV step through the bench stimulator | at least 99, at most 101 | 99.949 | mV | ss_cold | 99.949 | 100.05 | met |
+| OTA phase margin in the phi3 feedback configuration | at least 60 | 88.629 | deg | ff_hot | 88.629 | 101.89 | met |
+| OTA phase margin in unity-gain autozero with the sampling capacitors | at least 45 | 64.662 | deg | ff_hot | 64.662 | 64.872 | met |
+| Output buffer phase margin at unity gain with the 4 pF ADC load | at least 60 | 70.905 | deg | ff_hot | 70.905 | 103.25 | met |
 | Bias current 100 us after each supply ramp, against its forced-on value | at most 5 | 0 | % | tt tramp=10u | 0 | 0 | met |
-| Supply current while converting | at most 25 | 15.44 | uA | tt | 15.44 | 15.44 | met on the schematic |
-| Supply current with EN low | at most 200 | 127.34 | nA | ff_hot | 127.34 | 127.34 | met on the schematic |
-| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.11724 | mV | ss_cold | 0.01365 | 0.11724 | met on the schematic |
+| Supply current while converting | at most 25 | 15.154 | uA | tt | 15.154 | 15.154 | met |
+| Supply current with EN low | at most 200 | 127.34 | nA | ff_hot | 127.34 | 127.34 | met |
+| Real-number model against the transistors at dV = +100 mV, output-referred | at most 2 | 0.047456 | mV | ff_hot | 0.017328 | 0.047456 | met |
 | Self-checking sequencer bench against the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 2.364 | ns | slow, reset bound | 2.364 | 2.364 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.1161 | ns | fast, reset removal | 0.1161 | 0.1161 | met |
 | Routing and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Input-referred noise in uVrms, estimated from .noise | at most 100 | 232.09 | uV | ff_hot | 161.11 | 232.09 | missed on the schematic (stretch) |
-| Electrode resistance read with the datasheet's one G_Z, 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V and a 1% phase-current mismatch, error | at most 1 | 0.29918 | % | ss_cold | 0.019869 | 0.29918 | met on the schematic |
-| Pin inside VSS - 0.1 V to VDD + 0.1 V while an open lead (10 Mohm) is probed, least margin | at least 0 | 92.51 | mV | ff_hot | 92.51 | 97.899 | met on the schematic |
-| Input-referred error of a +10 mV charge-balance conversion after an open-lead probe | at most 1 | 0.099339 | mV | ff_hot | 0.012145 | 0.099339 | met on the schematic |
-| OTA phase margin in the phi3 feedback configuration with C3 and C3z | at least 60 | 83.805 | deg | ss_cold | 83.805 | 84.867 | met on the schematic |
-| OTA phase margin in unity-gain autozero with C3z on the summing node | at least 45 | 61.092 | deg | tt | 61.092 | 64.66 | met on the schematic |
-| Lag of C1a and C1b behind a pin ramp through the pin and plate switches, every pin level from 0.2 to 1.6 V | at most 0.5 | 0.38768 | us | ss_cold | 0.0061563 | 0.38768 | met on the schematic |
-| Gain magnitude of the real-number model, from its block simulations at the corner | at least 2.376, at most 2.424 | 2.3993 | V/V | ss_cold | 2.3993 | 2.3998 | met on the schematic |
+| Input-referred noise in uVrms, estimated from .noise | at most 100 | 230.57 | uV | ff_hot | 160.4 | 230.57 | missed (stretch) |
+| Electrode resistance read with the datasheet's one G_Z, 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V and a 1% phase-current mismatch, error | at most 1 | 0.2304 | % | ss_cold | 0.019552 | 0.2304 | met |
+| Pin inside VSS - 0.1 V to VDD + 0.1 V while an open lead (10 Mohm) is probed, least margin | at least 0 | 94.528 | mV | ff_hot | 94.528 | 97.099 | met |
+| Input-referred error of a +10 mV charge-balance conversion after an open-lead probe | at most 1 | 0.063075 | mV | ff_hot | 0.018808 | 0.063075 | met |
+| OTA phase margin in the phi3 feedback configuration with C3 and C3z | at least 60 | 82.896 | deg | ss_cold | 82.896 | 84.628 | met |
+| OTA phase margin in unity-gain autozero with C3z on the summing node | at least 45 | 59.926 | deg | tt | 59.926 | 64.256 | met |
+| Lag of C1a and C1b behind a pin ramp through the pin and plate switches, every pin level from 0.2 to 1.6 V | at most 0.5 | 0.40855 | us | ss_cold | 0.0065988 | 0.40855 | met |
+| Gain magnitude of the real-number model, from its block simulations at the corner | at least 2.376, at most 2.424 | 2.3983 | V/V | ss_cold | 2.3983 | 2.3985 | met |
 
 The noise is an estimate from .noise of each network that a switch freezes, weighted to the input (benches/noise.sp), since ngspice has no periodic noise analysis. The capacitors' kT/C gives about 85 uVrms, and the OTA's noise, sampled four times before the ADC takes VOUT, gives the rest. The stretch row is missed, and doc/failures.md records three tries and why 100 uVrms is out of reach within the 25 uA supply row.
 
@@ -89,7 +91,7 @@ The last seven rows are the project's own, beyond the specification: the impedan
 
 With EN low at ff_hot, the idle bench breaks the current down as 0.06 nA in the bias, 2.4 nA in the OTA, 0.04 nA in the buffer and 124.9 nA in the 45 switches, nearly all of it in the six inverters whose control is high in idle, about 21 nA each.
 
-Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml and seccds_tg.toml), which checks DRC and LVS and holds one row on that block's extracted netlist. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds, the longest window, the first conversions after power-up and the model's linearity. doc/datasheet.md is the user's guide, with the electrical characteristics and their sources.
+Each drawn block also has its own configuration of kind analog (signoff/seccds_ota.toml, seccds_bias.toml, seccds_tg.toml, seccds_buf.toml and seccds_caps.toml), which checks DRC and LVS and holds one row on that block's extracted netlist: the OTA's and the buffer's phase margins, the bias's start-up and, for the switch and for the array, the reading of +100 mV through the whole circuit with only that block drawn. The records outside CI are in doc/records: the crossings of the specification's ranges, 100 mismatch seeds, the longest window, the first conversions after power-up and the model's linearity. doc/datasheet.md is the user's guide, with the electrical characteristics and their sources.
 
 ## Ports
 
@@ -158,6 +160,6 @@ Run the tests and the sign-off, as CI does:
 make test
 ```
 
-`make test` runs the measurement, model, sequencer-log and flow-report tests, the sequencer bench and its reset test, and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail. The model bench characterises the blocks at the run's corner, runs the real-number model in Icarus and compares it with a whole transistor conversion. The sequencer bench drives the model through conversions and checks every reading and every phase rule, and the flow bench routes the sequencer on sky130hd and times it at the slow and fast corners with a 5% derate. The impedance bench runs the probes of its case list, checks each against the current rule, and reads the resistance with the datasheet's one G_Z. Five planted faults must each fail their row: a capacitor ratio slip (C3 one unit too large), which fails both the gain row and the model's gain row, a sequencer that overlaps the transfer with the bottom-plate switch, a sequencer that opens S1be half a clock late in the impedance mode, which fails the impedance row, a bias whose start-up injector never conducts, and a switch layout without the strap that ties its inverter's nfet source to the guard ring.
+`make test` runs the measurement, model, sequencer-log and flow-report tests, the sequencer bench and its reset test, and a synthesis check, prints signoff/pending, and then runs `signoff run` on every configuration in signoff/. The whole-circuit benches run the sequencer through d_cosim, drive the pin from a biphasic stimulator on a ±12 V rail through 1 uF and a tissue resistor, and load VOUT with the 4 pF ADC capacitor through a switch. Each run checks its own stimulus, and fails if the pin step misses the listed step by more than 2% or the stimulator comes within 0.5 V of its rail. The model bench characterises the blocks at the run's corner, runs the real-number model in Icarus and compares it with a whole transistor conversion. The sequencer bench drives the model through conversions and checks every reading and every phase rule, and the flow bench routes the sequencer on sky130hd and times it at the slow and fast corners with a 5% derate. The impedance bench runs the probes of its case list, checks each against the current rule, and reads the resistance with the datasheet's one G_Z. Six planted faults must each fail their row: a capacitor ratio slip (C3 one unit too large, in the array's schematic and its layout), which fails both the gain row and the model's gain row, a sequencer that overlaps the transfer with the bottom-plate switch, a sequencer that opens S1be half a clock late in the impedance mode, which fails the impedance row, a bias whose start-up injector never conducts, a switch layout without the strap that ties its inverter's nfet source to the guard ring, which fails LVS, and an array layout whose list of turned units names C2's row where it means the lower C1a row, which fails the array's reading of +100 mV.
 
 The design review and its status are in doc/design_review.rst, and the failures met while building are in doc/failures.md.

@@ -4,7 +4,7 @@ seccds tells you how much charge a biphasic stimulation pulse left on the electr
 
 VOUT = VREF - 2.4 dV,
 
-where dV is the change in the electrode node's voltage. A 1% source-to-sink mismatch at 200 nC leaves 2 mV on the capacitor, which reads as 4.8 mV below the 0.9 V reference. The OTA's offset is removed in the circuit by correlated double sampling, so you need no trim. The monitor runs from 1.62 to 1.98 V and 0 to 70 C on SKY130, and draws 15.4 uA while it converts. In its impedance mode (section Impedance mode) the same circuit reads the electrode's access resistance from a biphasic probe current.
+where dV is the change in the electrode node's voltage. A 1% source-to-sink mismatch at 200 nC leaves 2 mV on the capacitor, which reads as 4.8 mV below the 0.9 V reference. The OTA's offset is removed in the circuit by correlated double sampling, so you need no trim. The monitor runs from 1.62 to 1.98 V and 0 to 70 C on SKY130, and draws 15.2 uA while it converts. In its impedance mode (section Impedance mode) the same circuit reads the electrode's access resistance from a biphasic probe current.
 
 ## Reading the output
 
@@ -31,7 +31,7 @@ A positive dV means that the pulse left the electrode node higher than it found 
 
 C1a (6 pF) samples the pin before the pulse with its other plate on the autozeroed OTA's output, and C1b (6 pF) samples it after the pulse against VREF. In the transfer the pin drives both, and the two islands share charge through the floating C2 (4.5 pF). In the amplify step C2 discharges onto C3 (0.75 pF) around the OTA, and the buffer inside the same loop drives VOUT, so the OTA's and the buffer's offsets drop out. The gain is C1 C2/(C3 (C1 + 2 C2)) = 2.4.
 
-The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.39 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
+The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.41 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
 
 ## Pins
 
@@ -92,7 +92,7 @@ With zmode high, a conversion measures the electrode's access resistance R inste
 
 R = (VREF - VOUT) / (2 x 0.3985 x I).
 
-0.3985 is the simulated effective |G_Z|, one value for every corner. The capacitor ratio alone gives 0.4, and the islands' plate loads, which are balanced for the charge-balance mode's excursions, take the effective gain to 0.3978 to 0.3992 over 200 ohm to 5 kohm and the three corners, with a mean of 0.3983 to 0.3984 at each corner (zconv bench, extracted).
+0.3985 is the simulated effective |G_Z|, one value for every corner. The capacitor ratio alone gives 0.4, and the islands' plate loads, which are balanced for the charge-balance mode's excursions, take the effective gain, (VREF - VOUT) over the sampled pin step, to 0.3978 to 0.3993 over 200 ohm to 5 kohm and the three corners, with a mean of 0.3984 to 0.3985 at each corner (zconv bench, extracted). Large steps read a little lower and the 200 ohm probes, whose pin ramps fastest between the samples, a little higher.
 
 ### Probe timing
 
@@ -126,51 +126,51 @@ Start every probe at the smallest current, the one for the largest resistance yo
 
 ### Accuracy
 
-The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF from V0 = 0.9 V, with dV of 0.4 and 1.0 V where the rule allows and 0.6 V at 200 ohm, and reads each with the one G_Z above. A probe whose second phase carries 1% less current than the first, about the programmed current, adds (0.01/1.99) T/(2 R C), 0.28% at 200 ohm and 0.9 uF. The sampling path lags a pin ramp by 0.39 us at most at ss_cold (track bench, at the worst pin level), which reads R low by at most that time over C, 0.22% at 200 ohm and 0.9 uF.
+The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF from V0 = 0.9 V, with dV of 0.4 and 1.0 V where the rule allows and 0.6 V at 200 ohm, and reads each with the one G_Z above. A probe whose second phase carries 1% less current than the first, about the programmed current, adds (0.01/1.99) T/(2 R C), 0.28% at 200 ohm and 0.9 uF. The sampling path lags a pin ramp by 0.41 us at most at ss_cold (track bench, at the worst pin level), which reads R low by at most that time over R C, 0.23% at 200 ohm and 0.9 uF.
 
 | Corner | Worst error, 12 probes | Worst error, 1% phase mismatch | Effective G_Z |
 |---|---|---|---|
-| tt | 0.138% | 0.179% | 0.3987 to 0.3996 |
-| ss_cold | 0.125% | 0.299% | 0.3987 to 0.3991 |
-| ff_hot | 0.163% | 0.132% | 0.3986 to 0.3998 |
+| tt | 0.163% | 0.118% | 0.3979 to 0.3992 |
+| ss_cold | 0.108% | 0.230% | 0.3981 to 0.3988 |
+| ff_hot | 0.188% | 0.095% | 0.3978 to 0.3993 |
 
 ### Open lead
 
-With the lead open (10 Mohm) the probe current has nowhere to go, and the stimulator's output stage holds the pin at VSS in the first phase and at VDD in the second. The samples then differ by about VDD, and VOUT goes to the buffer's lower limit, 0.19 V at tt, 0.25 V at ss_cold and 0.34 V at ff_hot, below the 0.42 V of the output range. Read such a VOUT as out of range. The pin stayed within 8 mV beyond the rails, no junction of the pin switches conducts the probe, and a +10 mV charge-balance conversion right after the open-lead probe read within 0.10 mV (zconv bench, 134 uA, partly extracted).
+With the lead open (10 Mohm) the probe current has nowhere to go, and the stimulator's output stage holds the pin at VSS in the first phase and at VDD in the second. The samples then differ by about VDD, and VOUT goes to the buffer's lower limit, 0.19 V at tt, 0.25 V at ss_cold and 0.33 V at ff_hot, below the 0.42 V of the output range. Read such a VOUT as out of range. The pin stayed within 6 mV beyond the rails, no junction of the pin switches conducts the probe, and a +10 mV charge-balance conversion right after the open-lead probe read within 0.07 mV (zconv bench, 134 uA, extracted).
 
 ## Electrical characteristics
 
-VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). "Partly extracted" means that the OTA, the bias and every switch are simulated from their extracted layout, and the buffer and the capacitor array from their schematics with estimated wire loads, since those two are not drawn yet. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
+VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). "Extracted" means that all five analog blocks, the capacitor array, the OTA, the buffer, the bias and every switch, are simulated from their extracted layout, and only the wires between the blocks are estimated loads, since the top level is not drawn yet. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
-| Gain magnitude, (VOUT(-dV) - VOUT(+dV))/(2 dV) | 2.3987 | 2.3993 to 2.3996 | 2.3997 | V/V | dV of 10 to 200 mV from 0.4, 0.9 and 1.4 V | partly extracted, conv |
-| Input-referred error at the ADC sample | | 0.113 | 0.180 | mV | every conv case, nominal; max at ff_hot | partly extracted, conv |
-| Input-referred error at the ADC sample, 10 seeds | | 0.162 | 0.236 | mV | every conv case, 10 mismatch seeds a corner; max at ff_hot | partly extracted, conv |
-| Input-referred error, 100 seeds at tt | | | 0.199 | mV | +-200 mV from 0.4 and 1.4 V | partly extracted, `make mismatch` |
-| Settling at the ADC sample, input-referred | | 0.049 | 0.081 | mV | estimate, see below | partly extracted, conv |
-| Reading of +100 mV through 1.1 uF and 5 kohm | 99.954 | 100.01 | 100.08 | mV | from 0.9 V | partly extracted, func |
-| First reading after 20 ms of idle from power-up, error | | 0.020 | 0.089 | mV | +100 mV through 1.1 uF and 5 kohm | partly extracted, `make first-conversion` |
-| Impedance reading error, abs(R_read/R - 1) | | 0.138 | 0.163 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3985 | partly extracted, zconv |
-| Impedance reading error, 1% phase mismatch | | 0.179 | 0.299 | % | 200 ohm, 0.9 uF, 1 mA; max at ss_cold | partly extracted, zconv |
-| Open lead, VOUT | 0.188 | 0.188 | 0.336 | V | 10 Mohm, 134 uA | partly extracted, zconv |
-| Open lead, pin beyond the rails | | 2.1 | 7.5 | mV | 10 Mohm, 134 uA | partly extracted, zconv |
-| Conversion of +10 mV after an open lead, error | | 0.033 | 0.099 | mV | | partly extracted, zconv |
-| Sampling path lag behind a pin ramp | 0.006 | 0.021 | 0.388 | us | worst pin level of 0.2 to 1.6 V; max at ss_cold | partly extracted, track |
-| Phase margin, amplify loop | 88.7 | 89.4 | 101.6 | deg | with switch resistances and the ADC load | partly extracted, stab |
-| Phase margin, amplify loop with C3z | 83.8 | 84.9 | 84.9 | deg | impedance mode | partly extracted, stab |
-| Phase margin, autozero loops | 65.1 | 65.9 | 65.9 | deg | worst of idle, sample and transfer | partly extracted, stab |
-| Phase margin, autozero loops with C3z | 61.1 | 61.1 | 64.7 | deg | impedance mode | partly extracted, stab |
-| Phase margin, buffer at unity gain | 73.5 | 84.1 | 106.8 | deg | 4 pF load | schematic, stab |
+| Gain magnitude, (VOUT(-dV) - VOUT(+dV))/(2 dV) | 2.3987 | 2.3994 to 2.3997 | 2.3997 | V/V | dV of 10 to 200 mV from 0.4, 0.9 and 1.4 V | extracted, conv |
+| Input-referred error at the ADC sample | | 0.118 | 0.174 | mV | every conv case, nominal; max at ff_hot | extracted, conv |
+| Input-referred error at the ADC sample, 10 seeds | | 0.208 | 0.275 | mV | every conv case, 10 mismatch seeds a corner; max at ss_cold | extracted, conv |
+| Input-referred error, 100 seeds at tt | | | 0.226 | mV | +-200 mV from 0.4 and 1.4 V | extracted, `make mismatch` |
+| Settling at the ADC sample, input-referred | | 0.012 | 0.096 | mV | estimate, see below; max at ss_cold | extracted, conv |
+| Reading of +100 mV through 1.1 uF and 5 kohm | 99.949 | 99.996 | 100.047 | mV | from 0.9 V | extracted, func |
+| First reading after 20 ms of idle from power-up, error | | 0.008 | 0.056 | mV | +100 mV through 1.1 uF and 5 kohm | extracted, `make first-conversion` |
+| Impedance reading error, abs(R_read/R - 1) | | 0.163 | 0.188 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3985 | extracted, zconv |
+| Impedance reading error, 1% phase mismatch | | 0.118 | 0.230 | % | 200 ohm, 0.9 uF, 1 mA; max at ss_cold | extracted, zconv |
+| Open lead, VOUT | 0.188 | 0.188 | 0.326 | V | 10 Mohm, 134 uA | extracted, zconv |
+| Open lead, pin beyond the rails | | 5.4 | 5.5 | mV | 10 Mohm, 134 uA | extracted, zconv |
+| Conversion of +10 mV after an open lead, error | | 0.019 | 0.063 | mV | | extracted, zconv |
+| Sampling path lag behind a pin ramp | 0.007 | 0.022 | 0.409 | us | worst pin level of 0.2 to 1.6 V; max at ss_cold | extracted, track |
+| Phase margin, amplify loop | 88.6 | 89.4 | 101.9 | deg | with switch resistances and the ADC load | extracted, stab |
+| Phase margin, amplify loop with C3z | 82.9 | 84.6 | 84.6 | deg | impedance mode | extracted, stab |
+| Phase margin, autozero loops | 64.7 | 64.9 | 64.9 | deg | worst of idle, sample and transfer | extracted, stab |
+| Phase margin, autozero loops with C3z | 59.9 | 59.9 | 64.3 | deg | impedance mode | extracted, stab |
+| Phase margin, buffer at unity gain | 70.9 | 81.1 | 103.3 | deg | 4 pF load | extracted, stab |
 | Bias start-up error | | 0 | 0 | % | supply ramps of 10 us to 10 ms, 100 us after the ramp | extracted layout, startup |
-| Bias start-up time after EN | 14.6 | 18.5 | 28.6 | us | OTA output within 1 mV | partly extracted, model bench |
-| Supply current, converting | 11.95 | 15.44 | 20.10 | uA | average over a conversion | partly extracted, func |
-| Supply current, EN low | | | 127.3 | nA | ff_hot, 70 C | partly extracted, idle |
-| Input-referred noise | 161 | 205 | 232 | uVrms | estimate from .noise | partly extracted, noise |
-| Model against the transistors, output-referred | 0.014 | 0.074 | 0.117 | mV | +100 mV from 0.9 V | model and partly extracted circuit, model bench |
-| Model gain | 2.3993 | 2.3996 | 2.3998 | V/V | +100 mV from 0.9 V | model, model bench |
-| Model gain in the impedance mode | 0.39825 | 0.39843 | 0.39858 | V/V | samples 0.2 V either side of VREF | model, model bench |
-| Error at +-200 mV after a 255-clock window | | | 0.474 | mV | ff_hot, 70 C | partly extracted, `make long-window` |
+| Bias start-up time after EN | 14.6 | 18.5 | 29.3 | us | OTA output within 1 mV | extracted, model bench |
+| Supply current, converting | 11.73 | 15.15 | 19.73 | uA | average over a conversion | extracted, func |
+| Supply current, EN low | | | 127.3 | nA | ff_hot, 70 C | extracted, idle |
+| Input-referred noise | 160 | 204 | 231 | uVrms | estimate from .noise | extracted, noise |
+| Model against the transistors, output-referred | 0.017 | 0.017 | 0.047 | mV | +100 mV from 0.9 V | model and extracted circuit, model bench |
+| Model gain | 2.3983 | 2.3985 | 2.3985 | V/V | +100 mV from 0.9 V | model, model bench |
+| Model gain in the impedance mode | 0.39747 | 0.39773 | 0.39795 | V/V | samples 0.2 V either side of VREF | model, model bench |
+| Error at +-200 mV after a 255-clock window | | | 0.483 | mV | ff_hot, 70 C | extracted, `make long-window` |
 | Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | both modes | RTL in Icarus, seq |
 | Sequencer setup slack, hold slack | 2.364, 0.116 | | | ns | worst of every group, slow and fast Liberty corners, 5% derate, 20 kHz | routed netlist, flow |
 | Sequencer clock-group setup slack, hold slack | 24,988, 0.150 | | | ns | setup at the slow corner, hold at the fast one; the worst of every group is the reset bound (slow) and removal (fast) | routed netlist, flow |
@@ -178,33 +178,36 @@ VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt
 
 Min and max are over tt, ss_cold and ff_hot, and Typ is the tt figure, the worst of its cases where a row has several. Where a row holds fewer corners, the conditions say so. The error rows take the reading from the ADC's own 4 pF sample, so they include the charge of the ADC's sampling switch, about 0.04 mV at tt, which the reading at VOUT itself does not have.
 
-The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 91 uV, sample after 29 uV, C2's reset 96 uV, the transfer 20 uV, C3's reset 131 uV and the amplify step 325 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
+The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 91 uV, sample after 29 uV, C2's reset 95 uV, the transfer 20 uV, C3's reset 129 uV and the amplify step 326 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
 
-The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.474 mV of error at +-200 mV at ff_hot (`make long-window`, partly extracted), which keeps every window inside the 1 mV error limit. While stim is high the pin floats behind your isolation switch, and a drifting pin pulls island a through C1a, where the eight open S1ae gates leak its charge, so keep the window as short as your pulse allows. A window of 10 clocks reads 0.18 mV or less at every corner.
+The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.483 mV of error at +-200 mV at ff_hot (`make long-window`, extracted), which keeps every window inside the 1 mV error limit. While stim is high the pin floats behind your isolation switch, and a drifting pin pulls island a through C1a, where the eight open S1ae gates leak its charge, so keep the window as short as your pulse allows. A window of 10 clocks reads 0.17 mV or less at every corner.
 
-With EN low, the disabled current at ff_hot and 70 C is 127.3 nA, of which the 45 switches draw 124.9 nA, the bias 0.06 nA, the OTA 2.4 nA and the buffer 0.04 nA (idle bench, partly extracted). Nearly all of the switches' share flows in the six inverters whose control is high in idle (Saz, S3r, Sc2a, Sc2b and C3z's hold pair), about 21 nA each through the inverter's off pfet.
+With EN low, the disabled current at ff_hot and 70 C is 127.3 nA, of which the 45 switches draw 124.9 nA, the bias 0.06 nA, the OTA 2.4 nA and the buffer 0.04 nA (idle bench, extracted). Nearly all of the switches' share flows in the six inverters whose control is high in idle (Saz, S3r, Sc2a, Sc2b and C3z's hold pair), about 21 nA each through the inverter's off pfet.
 
 ## Area
 
 | Block | Size (um) | Area (um2) | Source |
 |---|---|---|---|
-| seccds_ota | 166.4 x 104.5 | 17,379 | drawn, layout/seccds_ota.tcl |
-| seccds_bias | 66.8 x 125.7 | 8,401 | drawn, layout/seccds_bias.tcl |
-| seccds_tg, 45 of them | 4.1 x 5.6 each | 1,030 in all | drawn, layout/seccds_tg.tcl |
-| seccds_caps | not drawn | 10,270 of MIM plate (56 units of 13.54 um) | schematic |
-| seccds_buf | not drawn | | schematic |
+| seccds_caps | 189.4 x 160.6 | 30,410, of it 10,270 of MIM plate (56 units of 13.54 um and 34 dummy units) | drawn, layout/seccds_caps.tcl |
+| seccds_ota | 133.1 x 105.8 | 14,078 | drawn, layout/seccds_ota.tcl |
+| seccds_bias | 82.1 x 47.5 | 3,899 | drawn, layout/seccds_bias.tcl |
+| seccds_buf | 73.1 x 46.0 | 3,363 | drawn, layout/seccds_buf.tcl |
+| seccds_tg, 45 of them | 4.1 x 5.6 each | 1,040 in all | drawn, layout/seccds_tg.tcl |
+| the five blocks | | 52,790 | sum of the above |
+
+The areas are signoff's area_um2 figures from each block's own configuration. The top level, which places the blocks and wires them together, is not drawn yet, so the IP's total area is larger than the blocks' sum by its wiring.
 
 ## Plots
 
-The error of every conv conversion at the three corners (partly extracted, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone):
+The error of every conv conversion at the three corners (extracted, the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone):
 
 ![error against dV](plots/error_vs_dv.png)
 
-One +100 mV conversion through 1.1 uF and 5 kohm at tt (func bench, partly extracted):
+One +100 mV conversion through 1.1 uF and 5 kohm at tt (func bench, extracted):
 
 ![one conversion](plots/conversion.png)
 
-The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mismatch`, partly extracted):
+The error over 100 mismatch seeds at tt, +-200 mV from 0.4 and 1.4 V (`make mismatch`, extracted):
 
 ![100-seed histogram](plots/mismatch_histogram.png)
 
@@ -212,17 +215,17 @@ The real-number model against the transistors (`make linearity` for the model, t
 
 ![model against transistors](plots/model_vs_transistors.png)
 
-Both are read at VOUT, the transistors 6 us before VALID falls and the model as it falls. Over the 24 conv cases the model is within 0.14 mV (tt), 0.20 mV (ss_cold) and 0.20 mV (ff_hot) of the transistors, input-referred, or 0.33 to 0.48 mV at VOUT. The model's gain is 0.05 to 0.06% above the transistors' at VOUT, and at ff_hot it has about 0.06 mV less offset, since its offset term holds only the charge that Saz and S3r leave on C3.
+Both are read at VOUT, the transistors 6 us before VALID falls and the model as it falls. Taking the model's sweep at each conv case's level and step, over the 24 cases the model is within 0.06 mV (tt), 0.13 mV (ss_cold) and 0.08 mV (ff_hot) of the transistors, input-referred, or 0.15 to 0.32 mV at VOUT. Fitted over the 24 cases, the model's gain is within 0.012% of the transistors' at VOUT, and the mean errors of the two differ by 0.013 mV or less, input-referred.
 
-The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3985 (zconv bench, partly extracted, the same run):
+The impedance reading's error against the tissue resistance, with the datasheet's G_Z of 0.3985 (zconv bench, extracted, the same run):
 
 ![impedance error](plots/impedance_error.png)
 
 The drawn blocks (`make layout`, doc/plots/layout_png.py):
 
-| seccds_ota | seccds_bias | seccds_tg |
-|---|---|---|
-| ![OTA](plots/seccds_ota.png) | ![bias](plots/seccds_bias.png) | ![switch](plots/seccds_tg.png) |
+| seccds_caps | seccds_ota | seccds_buf | seccds_bias | seccds_tg |
+|---|---|---|---|---|
+| ![array](plots/seccds_caps.png) | ![OTA](plots/seccds_ota.png) | ![buffer](plots/seccds_buf.png) | ![bias](plots/seccds_bias.png) | ![switch](plots/seccds_tg.png) |
 
 `tclsh doc/plots/plots.tcl RUN_FOLDER` redraws the first five from a sign-off run folder, doc/records/mismatch.md and `make linearity`'s sweeps, with gnuplot.
 
@@ -234,9 +237,9 @@ Its parameters are the effective capacitances with their plate, switch and wire 
 
 ## Limitations
 
-- The noise estimate misses the 100 uVrms stretch goal of the specification. It is 150 to 231 uVrms. The capacitors alone account for about 85 uVrms, and reaching 100 uVrms would need a Miller capacitor of 23 pF or more and about 40 uA to keep the loops fast enough, beyond the 25 uA supply row.
+- The noise estimate misses the 100 uVrms stretch goal of the specification. It is 160 to 231 uVrms. The capacitors alone account for about 85 uVrms, and reaching 100 uVrms would need a Miller capacitor of 23 pF or more and about 40 uA to keep the loops fast enough, beyond the 25 uA supply row.
 - window and zmode must be synchronous to clk. en passes a synchroniser and trig is captured asynchronously.
 - The impedance reading assumes the stimulator's probe current is the programmed I. A phase current off by a fraction moves R_read by the same fraction, and a mismatch between the phases adds the term in section Impedance mode.
 - If en falls inside an impedance probe, the probe still runs to its end, as a charge-balance window does, and its sampling switches still run with the analog blocks off. That conversion gives no reading.
-- The first conversion after power-up finds C1's plates where leakage left them. In `make first-conversion`, triggered 20 ms after power-up, S1a's first closing moved the pin by up to 8.7 mV through 5 kohm, and the first reading was within 0.09 mV at every corner.
+- The first conversion after power-up finds C1's plates where leakage left them. In `make first-conversion`, triggered 20 ms after power-up, S1a's first closing moved the pin by up to 8.9 mV through 5 kohm, and the first reading was within 0.06 mV at every corner.
 - A conversion started while the bias is still starting reads wrongly, and the sequencer prevents it by waiting 4 clocks after en rises (the bias starts within 29 us).

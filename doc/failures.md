@@ -169,8 +169,8 @@ A unit whose metal4 strip faces a unit of its own capacitor gains about 0.57 fF 
 
 ## The drawn array lowered G_Z by 0.2%
 
-The drawn array carries 30 fF on ref_b and 74 fF on c2_b, where the estimates were 4 and 55 fF, and 26 fF on c2_a, where the estimate was 4 fF. Fourteen of C1a's units turned to island a bring the charge-balance gain back to 2.3987 to 2.3997, but the impedance mode's islands swing differently, and once the gain is balanced each fF on island b lowers G_Z by about 0.0036%. Over 200 ohm to 5 kohm and the corners, the effective G_Z moved from between 0.3986 and 0.3998 to between 0.3978 and 0.3992, and its mean at each corner to 0.3983 or 0.3984, 0.2% below the datasheet's 0.3992. No plate orientation mends both, because turning one C1a unit moves the gain by 0.052% and G_Z by only 0.024%. The datasheet's G_Z is the simulated effective value, so it now reads 0.3985, which centres the extracted spread, and the impedance error fell from 0.41% to 0.23%.
+The drawn array carries 30 fF on ref_b and 74 fF on c2_b, where the estimates were 4 and 55 fF, and 26 fF on c2_a, where the estimate was 4 fF. Fourteen of C1a's units turned to island a bring the charge-balance gain back to 2.3987 to 2.3997, but the impedance mode's islands swing differently, and once the gain is balanced each fF on island b lowers G_Z by about 0.0036%. Over 200 ohm to 5 kohm and the corners, the effective G_Z moved from between 0.3986 and 0.3998 to between 0.3978 and 0.3993, and its mean at each corner to 0.3984 or 0.3985 (zconv bench of the sign-off run), 0.2% below the datasheet's 0.3992. No plate orientation mends both, because turning one C1a unit moves the gain by 0.052% and G_Z by only 0.024%. The datasheet's G_Z is the simulated effective value, so it now reads 0.3985, which centres the extracted spread, and the impedance error fell from 0.41% to 0.23%.
 
 ## The buffer's first stage coupled to its cascode bias
 
-In the first buffer layout the tracks of the first stage's output ran beside the nfet cascode bias in two channels, 10.6 fF between them, and the phase margin at ff_hot read 70.8 degrees. The tracks were reordered, and the margin rose to 71.4 degrees.
+In the first buffer layout the tracks of the first stage's output ran beside the nfet cascode bias in two channels, 10.6 fF between them, and the phase margin at ff_hot read 70.8 degrees. The tracks were reordered, and the margin in the buffer's own configuration (signoff/seccds_buf.toml) rose to 71.4 degrees.

@@ -5,18 +5,19 @@ Written by benches/records.tcl (make mismatch) from benches/records.toml. Do not
 Four conversions (+-200 mV from 0.4 and 1.4 V) at tt, each at 100 fixed mismatch seeds.
 
 ```
-conv tt: gain=2.3994..2.3996, err_mv=0.008314..0.10012, settle_mv=8.1786e-07..0.0067144
-conv tt mismatch: gain=2.3983..2.401(sigma 0.000575), err_mv=0.00066697..0.19935(sigma 0.049), settle_mv=2.1436e-09..0.034572(sigma 0.00604)
-row gain, met on the schematic: 2.39935 V/V (at least 2.376, at most 2.424) at tt; 2 values from 2.3994 to 2.3996
-row error, met on the schematic: 0.199351 mV (at most 1) at tt sample 30; 400 values from 0.00066697 to 0.19935
-row settling, met on the schematic: 0.0067144 mV (at most 0.5) at tt; 4 values from 8.1786e-07 to 0.0067144
-row error_stretch, met on the schematic: 0.100117 mV (at most 0.5) at tt; 4 values from 0.008314 to 0.10012
-Not a sign-off. Schematic of seccds_buf, seccds_caps; runs in build/records/mismatch/spec
+conv tt: gain=2.3991..2.3996, err_mv=0.048282..0.11648, settle_mv=1.2515e-06..0.0069781
+conv tt mismatch: gain=2.3979..2.4009(sigma 0.000563), err_mv=0.00036082..0.22628(sigma 0.0477), settle_mv=9.6782e-11..0.036325(sigma 0.00458)
+row gain, met: 2.39909 V/V (at least 2.376, at most 2.424) at tt; 2 values from 2.3991 to 2.3996
+row error, met: 0.226276 mV (at most 1) at tt sample 84; 400 values from 0.00036082 to 0.22628
+row settling, met: 0.00697806 mV (at most 0.5) at tt; 4 values from 1.2515e-06 to 0.0069781
+row error_stretch, met: 0.116479 mV (at most 0.5) at tt; 4 values from 0.048282 to 0.11648
+Not a sign-off. Configured netlists; runs in build/records/mismatch/spec
 ```
 
 | Error (mV) | Conversions |
 |---|---|
-| 0.00 to 0.05 | 158 |
-| 0.05 to 0.10 | 121 |
-| 0.10 to 0.15 | 91 |
-| 0.15 to 0.20 | 30 |
+| 0.00 to 0.05 | 125 |
+| 0.05 to 0.10 | 138 |
+| 0.10 to 0.15 | 103 |
+| 0.15 to 0.20 | 31 |
+| 0.20 to 0.25 | 3 |
