@@ -350,8 +350,10 @@ Findings of the review of the third landing
        condition. In layout, the bias resistor is folded into fifteen segments
        beside the 1:8 array (8,401 to 3,899 um2), the array has a ring of tied-off
        dummy units, the switch's body rings are contacted to VSS and VDD, and the
-       OTA's capacitors are stacked beside the Miller capacitor (17,379 to 14,078
-       um2). The metal4 excess is the same on every unit of the drawn array, whose
+       OTA's filter and band-limiting capacitors are stacked beside the Miller
+       capacitor (17,379 to 14,078 um2). The OTA's filter resistor keeps its five
+       100 um segments side by side, since a fold into shorter segments made the
+       block taller. The metal4 excess is the same on every unit of the drawn array, whose
        island balance is derived from its extraction.
      - tests/measure_test.tcl, the settling row, this table, and the seccds_bias,
        seccds_tg and seccds_caps configurations (DRC, LVS and their rows on the

@@ -25,6 +25,23 @@ C1a samples the pin before the pulse and C1b after it. In the transfer the pin d
 
 The islands' loads would change the gain. C2's metal3 plate sits on island b, which moves by 0.3 dV in the transfer, and the switches and wire on c2_a carry island a's 0.7 dV excursion into S. Fourteen of C1a's 16 units put their metal3 plate on island a, whose load lowers the gain by the amount that the drawn array's 26 fF on c2_a and 30 and 74 fF on island b raise it, beside the nine switch gates that each island carries, so the effective ratio stays 40:40:30:5 over the corners. The balance comes from the extracted array.
 
+Each plate's load to every net but its own capacitor's other plate, in fF, as the schematic estimated it before the array was drawn and as Magic extracted it from the drawn array (summed from the array's extracted netlist in the sign-off run). The extraction also adds 5.8 to 6.0% between the two plates of each of C1a, C1b, C2, C3 and C3z, nearly alike, so the ratio stands.
+
+| Net | Estimated | Extracted |
+|---|---|---|
+| pin_a (C1a's pin plate) | 45.7 | 67.9 |
+| ref_a (island a) | 31.4 | 108.5 |
+| pin_b (C1b's pin plate) | 73.1 | 104.2 |
+| ref_b (island b) | 4 | 30.0 |
+| c2_a (island a in the transfer, S in the amplify step) | 4 | 26.2 |
+| c2_b (island b) | 54.8 | 73.9 |
+| S | 3 | 9.7 |
+| n3 | 9.1 | 18.1 |
+| c3z_s | 3 | 73.6 |
+| c3z_n | 45.7 | 102.9 |
+
+S carries 9.1 fF to VSS inside the array alone, against the plan's budget of under 10 fF from S to substrate for the whole cell (seccds architecture, section Top level), so the top level's S wire, which is not drawn yet, has under 1 fF left.
+
 | Cell | File | Content | View |
 |---|---|---|---|
 | seccds_bias | ip/seccds_bias.spice | weak-inversion beta multiplier with a res_high_po resistor, start-up, EN power-down, 0.5 uA to the OTA and to the buffer | drawn, layout/seccds_bias.tcl |
