@@ -165,6 +165,29 @@ check "top level kept" {[string first ".subckt seccds_core" $flat] >= 0}
 check "root filled in" {[string first "$root/build/seq" $flat] >= 0}
 fails "missing include" {model::flatten [file join $here cases model_deck_missing.sp] $root $cells} "*cannot be read*"
 
+puts "co-simulation links"
+# a co-simulated file under a folder with capitals, which ngspice would lowercase
+set upper [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] Model_Links_[pid]]
+file mkdir [file join $upper Deck]
+foreach name {Seq.vvp other.vvp} {
+    close [open [file join $upper $name] w]
+}
+set two ".model a d_cosim sim_args=\[\"$upper/Seq.vvp\"\]\n.model b d_cosim sim_args=\[\"$upper/other.vvp\"\]\n.end"
+set linked [model::link_cosim $two [file join $upper Deck]]
+check "first file through cosim1" {[string first {sim_args=["./cosim1"]} $linked] >= 0}
+check "second file through cosim2" {[string first {sim_args=["./cosim2"]} $linked] >= 0}
+check "no path with capitals left" {[string first $upper $linked] < 0}
+check "cosim1 leads to the first file" {[file readlink [file join $upper Deck cosim1]] eq "$upper/Seq.vvp"}
+check "cosim2 leads to the second file" {[file readlink [file join $upper Deck cosim2]] eq "$upper/other.vvp"}
+check "the rest of the deck kept" {[string match ".model a d_cosim *\n.model b d_cosim *\n.end" $linked]}
+check "a deck without sim_args unchanged" {[model::link_cosim ".end" [file join $upper Deck]] eq ".end"}
+check "a second deck in the same folder replaces the link" {
+    [model::link_cosim "sim_args=\[\"$upper/other.vvp\"\]" [file join $upper Deck]] eq {sim_args=["./cosim1"]}
+    && [file readlink [file join $upper Deck cosim1]] eq "$upper/other.vvp"}
+fails "missing co-simulated file" {model::link_cosim "sim_args=\[\"$upper/none.vvp\"\]" [file join $upper Deck]} \
+    "*none.vvp, which cannot be read*"
+file delete -force $upper
+
 puts "switch counts"
 set switches [read_case model_switches.spice]
 set gates [model::gate_counts $switches]

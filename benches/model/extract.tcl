@@ -246,9 +246,31 @@ proc model::flatten {path root cells} {
     return [join $result \n]
 }
 
+# Point each d_cosim file through a link in the deck's folder. ngspice lowercases a
+# .model line, sim_args too, so a path with capitals would name no file; the links
+# are named cosim1, cosim2, ... and the text gets them as ./cosim1 and so on.
+proc model::link_cosim {text folder} {
+    set count 0
+    set result {}
+    set rest $text
+    while {[regexp -indices {sim_args=\["([^"]+)"\]} $rest whole file]} {
+        set name [string range $rest {*}$file]
+        if {![file readable $name]} {
+            error "sim_args names $name, which cannot be read"
+        }
+        incr count
+        set link [file join $folder cosim$count]
+        file delete $link
+        file link -symbolic $link [file normalize $name]
+        append result [string range $rest 0 [expr {[lindex $file 0] - 1}]] ./cosim$count
+        set rest [string range $rest [expr {[lindex $file 1] + 1}] end]
+    }
+    return $result$rest
+}
+
 # Write a runnable deck: the title, the sign-off header and netlist, then the body
 proc model::deck {path root cells header netlist target} {
-    set body [flatten $path $root $cells]
+    set body [link_cosim [flatten $path $root $cells] [file dirname $target]]
     set lines [split $body \n]
     set text [join [list [lindex $lines 0] ".include $header" ".include $netlist" \
         {*}[lrange $lines 1 end]] \n]

@@ -174,3 +174,7 @@ The drawn array carries 30 fF on ref_b and 74 fF on c2_b, where the estimates we
 ## The buffer's first stage coupled to its cascode bias
 
 In the first buffer layout the tracks of the first stage's output ran beside the nfet cascode bias in two channels, 10.6 fF between them, and the phase margin at ff_hot read 70.8 degrees. The tracks were reordered, and the margin in the buffer's own configuration (signoff/seccds_buf.toml) rose to 71.4 degrees.
+
+## The model bench hung in a folder with capitals
+
+A clean clone under a folder whose name had capitals ran every signoff bench and then stopped in the model bench's whole transistor conversion, with ngspice waiting and using no processor time. ngspice lowercases a .model line, sim_args too, so the sequencer's d_cosim file named a path that did not exist; Icarus printed that it could not open it, and ngspice then waited for a co-simulator with no ports. signoff's own benches reach the file through a link in the run folder, and the model bench wrote the path itself. The model bench now links each d_cosim file into its run folder under a lowercase name (model::link_cosim, with its tests in tests/model_test.tcl).
