@@ -112,10 +112,6 @@ proc strip_edges {column x} {
     return [lsort -real [list [expr {$x + $side * $::strip_inner}] [expr {$x + $side * $::strip_outer}]]]
 }
 
-proc hline {layer y x1 x2} {
-    rect $layer $x1 [expr {$y - $::track_width / 2.0}] $x2 [expr {$y + $::track_width / 2.0}]
-}
-
 # List the units with their nets, numbered as the schematic numbers them,
 # the turned ones last
 set unit_list {}
@@ -232,16 +228,16 @@ for {set row $first_track_row} {$row < $row_count} {incr row} {
             set jog [expr {$west ? $west_jog : $east_jog}]
             vwire metal5 $jog [expr {min($track_y, $bus_y) - $half}] [expr {max($track_y, $bus_y) + $half}] $track_width
             if {$west} {
-                hline metal5 $track_y [expr {$jog - $half}] $east_end
-                hline metal5 $bus_y [expr {$x - $half}] [expr {$jog + $half}]
+                hwire metal5 $track_y [expr {$jog - $half}] $east_end $::track_width
+                hwire metal5 $bus_y [expr {$x - $half}] [expr {$jog + $half}] $::track_width
             } else {
-                hline metal5 $track_y $west_end [expr {$jog + $half}]
-                hline metal5 $bus_y [expr {$jog - $half}] [expr {$x + $half}]
+                hwire metal5 $track_y $west_end [expr {$jog + $half}] $::track_width
+                hwire metal5 $bus_y [expr {$jog - $half}] [expr {$x + $half}] $::track_width
             }
         } elseif {$west} {
-            hline metal5 $track_y [expr {$x - $half}] $east_end
+            hwire metal5 $track_y [expr {$x - $half}] $east_end $::track_width
         } else {
-            hline metal5 $track_y $west_end [expr {$x + $half}]
+            hwire metal5 $track_y $west_end [expr {$x + $half}] $::track_width
         }
         if {[lsearch -exact -real [lindex [array get bus_rows $net] 1] $bus_y] < 0} {
             via4 $x $bus_y
@@ -310,8 +306,8 @@ foreach row {0 1} {
     foreach group [row_groups $row] {
         lassign $group kind first last
         lassign [group_span $first $last] west east
-        hline metal5 [expr {$y + $track_offset}] $west $east
-        hline metal5 [expr {$y - $track_offset}] $west $east
+        hwire metal5 [expr {$y + $track_offset}] $west $east $::track_width
+        hwire metal5 [expr {$y - $track_offset}] $west $east $::track_width
     }
 }
 
