@@ -358,3 +358,22 @@ Findings of the review of the third landing
      - tests/measure_test.tcl, the settling row, this table, and the seccds_bias,
        seccds_tg and seccds_caps configurations (DRC, LVS and their rows on the
        extracted blocks)
+
+Findings of the review of the datasheet
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Five statements held only under the benches' conditions: buffer load, open-lead
+       pin, impedance accuracy, long-window error and control-pin supply.
+     - misleading datasheet
+     - Each states its condition, or where it fails.
+     - none, a change to the documents

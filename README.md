@@ -102,6 +102,8 @@ Figures from `signoff run signoff/seccds.toml` on a clean clone (`.ci/run`); the
 | Lag of C1a and C1b behind a pin ramp through the pin and plate switches, every pin level from 0.2 to 1.6 V | at most 0.5 | 0.40855 | us | ss_cold | 0.0065988 | 0.40855 | met |
 | Gain magnitude of the real-number model, from its block simulations at the corner | at least 2.376, at most 2.424 | 2.3983 | V/V | ss_cold | 2.3983 | 2.3985 | met |
 
+The buffer's margin row loads VOUT with the 4 pF through one seccds_tg gate, as the ADC's sampling switch, so at ss_cold, where that gate is 212 kohm, the buffer sees little of the load.
+
 The noise is an estimate from .noise of each network that a switch freezes, weighted to the input (benches/noise.sp), since ngspice has no periodic noise analysis. The capacitors' kT/C gives about 85 uVrms, and the OTA's noise, sampled four times before the ADC takes VOUT, gives the rest. The stretch row is missed, and doc/failures.md records three tries and why 100 uVrms is out of reach within the 25 uA supply row.
 
 The last seven rows are the project's own, beyond the specification: the impedance mode's reading, open lead and loops, the sampling path's lag, and the model's own gain. The flow rows are judged at the nominal corner by signoff, and the flow script takes each figure as the worst over its slow and fast Liberty corners. It prints the clock group's slack apart, 24,988 ns of setup at slow and 0.150 ns of hold at fast, so the worst figures are the reset's max_delay bound and its removal check.
@@ -119,9 +121,11 @@ Each drawn block also has its own configuration of kind analog (signoff/seccds_o
 | VIN | input | 0.2 to 1.6 V | electrode node, through the stimulator's isolation switch |
 | VREF | input | 0.9 V | reference, the ADC's mid-scale |
 | VOUT | output | 0.42 to 1.38 V | to the ADC's 4 pF sampling capacitor |
-| EN | input | logic | 1 powers the bias, OTA and buffer; from seccds_seq's ip_en |
-| PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | logic | switch controls from seccds_seq |
-| ZMODE | input | logic | 1 selects the impedance mode; from seccds_seq's ip_zmode, static during a conversion |
+| EN | input | VSS to VDD | 1 powers the bias, OTA and buffer; from seccds_seq's ip_en |
+| PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | VSS to VDD | switch controls from seccds_seq |
+| ZMODE | input | VSS to VDD | 1 selects the impedance mode; from seccds_seq's ip_zmode, static during a conversion |
+
+EN, ZMODE and the eight controls are driven from the IP's own VDD, by seccds_seq's output cells on that supply or by level shifters to it, because a lower high level lets the pfets of the switch inverters whose control is high in idle conduct.
 
 The sequencer runs on a 20 kHz clock. Its inputs are clk, rst_n, en, trig, zmode and window[7:0], and its outputs are the eight switch controls, STIM (the stimulation window, which also opens the isolation switch in the charge-balance mode), PHASE (the probe's second phase in the impedance mode), VALID (VOUT may be sampled), BUSY, ip_zmode and ip_en. Each rising edge of trig starts one conversion, including a pulse shorter than a clock. An edge is dropped while BUSY is high and until en has been high for 4 rising clock edges. en passes a two-flop synchroniser, and zmode is taken half a clock before the conversion starts and drives the IP's ZMODE until the next one. If en falls before the transfer and inside the stimulation window, STIM (and PHASE) stays high until the window ends and the sequencer then returns to idle. If it falls before the transfer elsewhere, the sequencer returns to idle at once with VALID low. Once the transfer has started, the conversion runs to its end, and ip_en keeps the analog blocks powered until BUSY falls. A conversion takes 13 + window clocks (1.15 ms with a window of 10) in the charge-balance mode and 18 clocks (0.9 ms) in the impedance mode.
 

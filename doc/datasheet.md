@@ -31,7 +31,7 @@ A positive dV means that the pulse left the electrode node higher than it found 
 
 C1a (6 pF) samples the pin before the pulse with its other plate on the autozeroed OTA's output, and C1b (6 pF) samples it after the pulse against VREF. In the transfer the pin drives both, and the two islands share charge through the floating C2 (4.5 pF). In the amplify step C2 discharges onto C3 (0.75 pF) around the OTA, and the buffer inside the same loop drives VOUT, so the OTA's and the buffer's offsets drop out. The gain is C1 C2/(C3 (C1 + 2 C2)) = 2.4.
 
-The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.41 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock.
+The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.41 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock. Its output cells that drive EN, ZMODE and the eight controls must run from the IP's own VDD, or drive them through level shifters to it (section Pins).
 
 ## Pins
 
@@ -42,9 +42,11 @@ The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacito
 | VIN | input | 0.2 to 1.6 V | electrode node, through your isolation switch, which must be open while STIM is high in the charge-balance mode and closed in the impedance mode |
 | VREF | input | 0.9 V | reference, normally the ADC's mid-scale; drive it with 200 ohm or less |
 | VOUT | output | 0.42 to 1.38 V | to the ADC's sampling capacitor (4 pF) |
-| EN | input | logic | 1 powers the bias, OTA and buffer; connect to seccds_seq's ip_en |
-| PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | logic | switch controls from seccds_seq |
-| ZMODE | input | logic | 1 selects the impedance mode; connect to seccds_seq's ip_zmode |
+| EN | input | VSS to VDD | 1 powers the bias, OTA and buffer; connect to seccds_seq's ip_en |
+| PHI1A, PHI1A_BOT, PHI1B, PHI1B_BOT, PHI2, PHI3, PHI_AZ, PHI_C2 | input | VSS to VDD | switch controls from seccds_seq |
+| ZMODE | input | VSS to VDD | 1 selects the impedance mode; connect to seccds_seq's ip_zmode |
+
+Drive EN, ZMODE and the eight controls from the IP's own VDD, by seccds_seq's output cells on that supply or by level shifters to it. A high level below VDD, as from 1.8 V logic while the IP runs at 1.98 V, lets the pfets of the six switch inverters whose control is high in idle conduct, and the disabled current rises well above its figure in the electrical characteristics.
 
 | Sequencer port | Direction | Description |
 |---|---|---|
@@ -126,7 +128,7 @@ Start every probe at the smallest current, the one for the largest resistance yo
 
 ### Accuracy
 
-The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF from V0 = 0.9 V, with dV of 0.4 and 1.0 V where the rule allows and 0.6 V at 200 ohm, and reads each with the one G_Z above. A probe whose second phase carries 1% less current than the first, about the programmed current, adds (0.01/1.99) T/(2 R C), 0.28% at 200 ohm and 0.9 uF. The sampling path lags a pin ramp by 0.41 us at most at ss_cold (track bench, at the worst pin level), which reads R low by at most that time over R C, 0.23% at 200 ohm and 0.9 uF.
+The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF from V0 = 0.9 V, with dV of 0.4 and 1.0 V where the rule allows and 0.6 V at 200 ohm, and reads each with the one G_Z above. Its stimulator reverses 25 ns after phase's rising edge, and the reading is taken from a 4 pF sample behind one seccds_tg gate, as the ADC's sampling switch, whose turn-off charge raises the reading and is inside the figures below. A probe whose second phase carries 1% less current than the first, about the programmed current, adds (0.01/1.99) T/(2 R C), 0.28% at 200 ohm and 0.9 uF. A reversal d after phase's rising edge moves the blocking capacitor's voltage between the samples by 2 I d/C, which reads R low by about d/(R C), 0.11% for the allowed 0.2 us at 200 ohm and 0.9 uF. The sampling path lags a pin ramp by 0.41 us at most at ss_cold (track bench, at the worst pin level), which reads R low by at most that time over R C, 0.23% at 200 ohm and 0.9 uF.
 
 | Corner | Worst error, 12 probes | Worst error, 1% phase mismatch | Effective G_Z |
 |---|---|---|---|
@@ -136,11 +138,13 @@ The zconv bench probes R of 200 ohm, 1 kohm and 5 kohm through 0.9 and 1.1 uF fr
 
 ### Open lead
 
-With the lead open (10 Mohm) the probe current has nowhere to go, and the stimulator's output stage holds the pin at VSS in the first phase and at VDD in the second. The samples then differ by about VDD, and VOUT goes to the buffer's lower limit, 0.19 V at tt, 0.25 V at ss_cold and 0.33 V at ff_hot, below the 0.42 V of the output range. Read such a VOUT as out of range. The pin stayed within 6 mV beyond the rails, no junction of the pin switches conducts the probe, and a +10 mV charge-balance conversion right after the open-lead probe read within 0.07 mV (zconv bench, 134 uA, extracted).
+With the lead open (10 Mohm) the probe current has nowhere to go, and the stimulator's output stage holds the pin at VSS in the first phase and at VDD in the second. The samples then differ by about VDD, and VOUT goes to the buffer's lower limit, 0.19 V at tt, 0.25 V at ss_cold and 0.33 V at ff_hot, below the 0.42 V of the output range. Read such a VOUT as out of range. For a probe that follows another conversion, as the zconv bench's open-lead probe follows thirteen others, the pin stayed within 6 mV beyond the rails, no junction of the pin switches conducts the probe, and a +10 mV charge-balance conversion right after the open-lead probe read within 0.07 mV (zconv bench, 134 uA, extracted).
+
+The first probe or conversion after a long idle does not meet this. In idle, island a floats and leakage takes it towards VDD. S1a and S1ae close on the same edge, so island a's step down to the OTA's output couples through C1a onto the pin, which only the electrode or the stimulator holds, and with the lead open that step pulls the pin below VSS.
 
 ## Electrical characteristics
 
-VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). "Extracted" means that all five analog blocks, the capacitor array, the OTA, the buffer, the bias and every switch, are simulated from their extracted layout, and only the wires between the blocks are estimated loads, since the top level is not drawn yet. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
+VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT through one seccds_tg gate, over the corners tt (1.8 V, 37 C), ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). "Extracted" means that all five analog blocks, the capacitor array, the OTA, the buffer, the bias and every switch, are simulated from their extracted layout, and only the wires between the blocks are estimated loads, since the top level is not drawn yet. The run is the last `signoff run signoff/seccds.toml` of `.ci/run` on a clean clone, and the error row holds 10 mismatch seeds at each corner.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Conditions | Source |
 |---|---|---|---|---|---|---|
@@ -151,17 +155,17 @@ VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt
 | Settling at the ADC sample, input-referred | | 0.012 | 0.096 | mV | estimate, see below; max at ss_cold | extracted, conv |
 | Reading of +100 mV through 1.1 uF and 5 kohm | 99.949 | 99.996 | 100.047 | mV | from 0.9 V | extracted, func |
 | First reading after 20 ms of idle from power-up, error | | 0.008 | 0.056 | mV | +100 mV through 1.1 uF and 5 kohm | extracted, `make first-conversion` |
-| Impedance reading error, abs(R_read/R - 1) | | 0.163 | 0.188 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3985 | extracted, zconv |
-| Impedance reading error, 1% phase mismatch | | 0.118 | 0.230 | % | 200 ohm, 0.9 uF, 1 mA; max at ss_cold | extracted, zconv |
+| Impedance reading error, abs(R_read/R - 1) | | 0.163 | 0.188 | % | 200 ohm to 5 kohm, 0.9 and 1.1 uF, dV of 0.4 to 1.0 V, G_Z = 0.3985, reversal 25 ns after PHASE, read from the 4 pF sample | extracted, zconv |
+| Impedance reading error, 1% phase mismatch | | 0.118 | 0.230 | % | 200 ohm, 0.9 uF, 1 mA, reversal 25 ns after PHASE, read from the 4 pF sample; max at ss_cold | extracted, zconv |
 | Open lead, VOUT | 0.188 | 0.188 | 0.326 | V | 10 Mohm, 134 uA | extracted, zconv |
-| Open lead, pin beyond the rails | | 5.4 | 5.5 | mV | 10 Mohm, 134 uA | extracted, zconv |
+| Open lead, pin beyond the rails | | 5.4 | 5.5 | mV | 10 Mohm, 134 uA, a probe that follows another conversion | extracted, zconv |
 | Conversion of +10 mV after an open lead, error | | 0.019 | 0.063 | mV | | extracted, zconv |
 | Sampling path lag behind a pin ramp | 0.007 | 0.022 | 0.409 | us | worst pin level of 0.2 to 1.6 V; max at ss_cold | extracted, track |
 | Phase margin, amplify loop | 88.6 | 89.4 | 101.9 | deg | with switch resistances and the ADC load | extracted, stab |
 | Phase margin, amplify loop with C3z | 82.9 | 84.6 | 84.6 | deg | impedance mode | extracted, stab |
 | Phase margin, autozero loops | 64.7 | 64.9 | 64.9 | deg | worst of idle, sample and transfer | extracted, stab |
 | Phase margin, autozero loops with C3z | 59.9 | 59.9 | 64.3 | deg | impedance mode | extracted, stab |
-| Phase margin, buffer at unity gain | 70.9 | 81.1 | 103.3 | deg | 4 pF load | extracted, stab |
+| Phase margin, buffer at unity gain | 70.9 | 81.1 | 103.3 | deg | 4 pF through one seccds_tg gate | extracted, stab |
 | Bias start-up error | | 0 | 0 | % | supply ramps of 10 us to 10 ms, 100 us after the ramp | extracted layout, startup |
 | Bias start-up time after EN | 14.6 | 18.5 | 29.3 | us | OTA output within 1 mV | extracted, model bench |
 | Supply current, converting | 11.73 | 15.15 | 19.73 | uA | average over a conversion | extracted, func |
@@ -170,17 +174,18 @@ VDD = 1.62 to 1.98 V, 0 to 70 C, VREF = 0.9 V, 4 pF on VOUT, over the corners tt
 | Model against the transistors, output-referred | 0.017 | 0.017 | 0.047 | mV | +100 mV from 0.9 V | model and extracted circuit, model bench |
 | Model gain | 2.3983 | 2.3985 | 2.3985 | V/V | +100 mV from 0.9 V | model, model bench |
 | Model gain in the impedance mode | 0.39747 | 0.39773 | 0.39795 | V/V | samples 0.2 V either side of VREF | model, model bench |
-| Error at +-200 mV after a 255-clock window | | | 0.483 | mV | ff_hot, 70 C | extracted, `make long-window` |
+| Error at +-200 mV after a 255-clock window | | | 0.483 | mV | ff_hot, 70 C, at the 4 pF sample | extracted, `make long-window` |
+| Error at +-200 mV after a 255-clock window, at VOUT | | | 0.614 | mV | ff_hot, 70 C, 6 us before VALID falls | extracted, `make long-window` |
 | Sequencer bench failures, unknown outputs after reset | | 0, 0 | | | both modes | RTL in Icarus, seq |
 | Sequencer setup slack, hold slack | 2.364, 0.116 | | | ns | worst of every group, slow and fast Liberty corners, 5% derate, 20 kHz | routed netlist, flow |
 | Sequencer clock-group setup slack, hold slack | 24,988, 0.150 | | | ns | setup at the slow corner, hold at the fast one; the worst of every group is the reset bound (slow) and removal (fast) | routed netlist, flow |
 | Sequencer routing and antenna violations | | 0 | | | | routed layout, flow |
 
-Min and max are over tt, ss_cold and ff_hot, and Typ is the tt figure, the worst of its cases where a row has several. Where a row holds fewer corners, the conditions say so. The error rows take the reading from the ADC's own 4 pF sample, so they include the charge of the ADC's sampling switch, about 0.04 mV at tt, which the reading at VOUT itself does not have.
+Min and max are over tt, ss_cold and ff_hot, and Typ is the tt figure, the worst of its cases where a row has several. Where a row holds fewer corners, the conditions say so. The error rows take the reading from the ADC's own 4 pF sample, so they include the charge of the ADC's sampling switch, which the reading at VOUT itself does not have. The sample and VOUT 6 us before VALID falls differ by 0.02 to 0.06 mV at tt, 0.04 to 0.06 mV at ss_cold and 0.01 to 0.13 mV at ff_hot, input-referred, the most at ff_hot with VOUT near the bottom of its range (`make first-conversion` at each corner and `make long-window` at ff_hot, extracted).
 
 The noise is an estimate, because ngspice has no periodic noise analysis. The noise bench solves `.noise` for each network that a switch freezes (sample before, sample after, C2's reset, the transfer, C3's reset and the amplify step seen by the ADC), integrates it from 1 kHz up, weights each to the input and adds them in power. The capacitors alone account for about 85 uVrms (kT/C at 70 C). The rest is the OTA's own noise, sampled four times before the ADC takes VOUT, and the buffer's. Each network's frozen noise, output-side, at ff_hot: sample before 91 uV, sample after 29 uV, C2's reset 95 uV, the transfer 20 uV, C3's reset 129 uV and the amplify step 326 uV, weighted by 1, 1, 1.5, 2.5, 1/2.4 and 1/2.4. The 4 pF band limit on the OTA's output and its 7 pF Miller capacitor took the estimate from 293 to 231 uVrms at ff_hot.
 
-The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.483 mV of error at +-200 mV at ff_hot (`make long-window`, extracted), which keeps every window inside the 1 mV error limit. While stim is high the pin floats behind your isolation switch, and a drifting pin pulls island a through C1a, where the eight open S1ae gates leak its charge, so keep the window as short as your pulse allows. A window of 10 clocks reads 0.17 mV or less at every corner.
+The islands leak most at 70 C. A window of 255 clocks (12.75 ms), the longest that window[7:0] allows, gives 0.483 mV of error at +-200 mV at ff_hot at the ADC's sample and 0.614 mV at VOUT itself (`make long-window`, extracted), which keeps every window inside the 1 mV error limit. While stim is high the pin floats behind your isolation switch, and a drifting pin pulls island a through C1a, where the eight open S1ae gates leak its charge, so keep the window as short as your pulse allows. A window of 10 clocks reads 0.17 mV or less at every corner.
 
 With EN low, the disabled current at ff_hot and 70 C is 127.3 nA, of which the 45 switches draw 124.9 nA, the bias 0.06 nA, the OTA 2.4 nA and the buffer 0.04 nA (idle bench, extracted). Nearly all of the switches' share flows in the six inverters whose control is high in idle (Saz, S3r, Sc2a, Sc2b and C3z's hold pair), about 21 nA each through the inverter's off pfet.
 
@@ -241,5 +246,5 @@ Its parameters are the effective capacitances with their plate, switch and wire 
 - window and zmode must be synchronous to clk. en passes a synchroniser and trig is captured asynchronously.
 - The impedance reading assumes the stimulator's probe current is the programmed I. A phase current off by a fraction moves R_read by the same fraction, and a mismatch between the phases adds the term in section Impedance mode.
 - If en falls inside an impedance probe, the probe still runs to its end, as a charge-balance window does, and its sampling switches still run with the analog blocks off. That conversion gives no reading.
-- The first conversion after power-up finds C1's plates where leakage left them. In `make first-conversion`, triggered 20 ms after power-up, S1a's first closing moved the pin by up to 8.9 mV through 5 kohm, and the first reading was within 0.06 mV at every corner.
+- The first conversion after power-up or a long idle finds C1's plates where leakage left them. In `make first-conversion`, triggered 20 ms after power-up, S1a's first closing moved the pin by up to 8.9 mV through 5 kohm, and the first reading was within 0.06 mV at every corner. The move grows with the idle time, and after a long idle at 70 C it takes the pin below VSS, in both modes.
 - A conversion started while the bias is still starting reads wrongly, and the sequencer prevents it by waiting 4 clocks after en rises (the bias starts within 29 us).
