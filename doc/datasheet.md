@@ -31,7 +31,7 @@ A positive dV means that the pulse left the electrode node higher than it found 
 
 C1a (6 pF) samples the pin before the pulse with its other plate on the autozeroed OTA's output, and C1b (6 pF) samples it after the pulse against VREF. In the transfer the pin drives both, and the two islands share charge through the floating C2 (4.5 pF). In the amplify step C2 discharges onto C3 (0.75 pF) around the OTA, and the buffer inside the same loop drives VOUT, so the OTA's and the buffer's offsets drop out. The gain is C1 C2/(C3 (C1 + 2 C2)) = 2.4.
 
-The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.41 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock. Its output cells that drive EN, ZMODE and the eight controls must run from the IP's own VDD, or drive them through level shifters to it (section Pins).
+The analog IP (cell seccds) contains the bias, the OTA, the buffer, the capacitor array and 45 transmission gates. S1a, S1b, S1ae and S1be are eight gates each, so that C1 follows a moving pin within 0.41 us even at ss_cold, where one gate is 212 kohm at mid-rail. The sequencer (seccds_seq) is synthesisable SystemVerilog that you place in your digital domain on the 20 kHz clock, with its output cells on the IP's VDD (section Pins).
 
 ## Pins
 
